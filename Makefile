@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PARAMS = sizing/params.tcl
+TEST_CELLS = tg_pair_test guard_ring_test
+GDS = $(TEST_CELLS:%=build/gds/%.gds)
+NETLISTS = $(TEST_CELLS:%=build/spice/%.spice)
+PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/build.tcl
+
+.PHONY: all layouts netlists extracted sizing devices ron signoff test clean
+
+all: layouts netlists
+
+sizing:
+	tclsh sizing/sizing.tcl
+
+devices:
+	tclsh sizing/devchar.tcl
+
+layouts: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(PRIMITIVES) $(PARAMS)
+	@mkdir -p build/gds build/log
+	ZARPS_CELL=$* $(MAGIC) primitives/build.tcl < /dev/null > build/log/$*.magic.log 2>&1 \
+		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
+
+build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s1_sum primitives/tg_pair_test.spice=s1_sum
+
+build/spice/guard_ring_test.spice: primitives/guard_ring.spice primitives/netlist.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/guard_ring.spice
+
+extracted: layouts netlists
+	signoff extract signoff/summer.toml $(TEST_CELLS)
+
+ron: extracted
+	tclsh benches/ron_tg.tcl
+
+signoff: layouts netlists
+	signoff run signoff/summer.toml
+
+test: extracted
+	tclsh tests/all.tcl
+	signoff run signoff/summer.toml
+
+clean:
+	rm -rf build

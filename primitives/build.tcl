@@ -1,0 +1,24 @@
+proc build_cell {cell} {
+    set root [pwd]
+    set params [expr {[info exists ::env(ZARPS_PARAMS)] ? $::env(ZARPS_PARAMS) : "$root/sizing/params.tcl"}]
+    uplevel #0 [list source $params]
+    foreach part {draw guard_ring tg_pair} {
+        uplevel #0 [list source $root/primitives/$part.tcl]
+    }
+    file mkdir $root/build/mag/$cell
+    cd $root/build/mag/$cell
+
+    switch -- $cell {
+        tg_pair_test { tg_pair::test_cell $cell s1_sum }
+        guard_ring_test { guard_ring::test_cell $cell }
+        default { error "no generator for cell '$cell'" }
+    }
+    draw::write_gds $cell $root/build/gds/$cell.gds
+}
+
+# magic reports a failed script without the reason, and exits 0
+if {[catch {build_cell $::env(ZARPS_CELL)} message]} {
+    puts stderr "build failed: $::errorInfo"
+    exit 1
+}
+quit -noprompt

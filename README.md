@@ -1,0 +1,58 @@
+# zarps
+
+zarps is a fully differential, passive and attenuationless summer for the
+summing node of a 3.3 V discrete-time delta-sigma modulator on SKY130
+(sky130A), together with the layout primitives it is built from. Three
+differential inputs, the modulator input and the two integrator outputs, are
+sampled bidirectionally on matched MiM capacitors (cap_mim_m3_1) and added by
+charge sharing with coefficients 1, 0.25 and 0.25. The switches are thick-oxide
+nfet_g5v0d10v5 and pfet_g5v0d10v5 devices, and the block is clocked at 2.5 MHz
+for battery-powered sensors.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source into build/ and runs `signoff run signoff/summer.toml` |
+| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`) and then the same sign-off |
+| `make sizing` | reruns the hand sizing, which rewrites sizing/params.tcl |
+| `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
+| `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
+
+The sign-off is the `signoff` command installed on the machine (`signoff help`
+describes it). Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which CI prints.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction and the specification's benches |
+| Magic 8.3 | layout generators (Tcl) with the kit's sky130 device generators, extraction |
+| Netgen | LVS, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff |
+| ngspice 45 with XSPICE | benches and device characterisation |
+| tclsh 8.6 with tcltest | hand sizing, netlister and tests |
+| make | builds |
+
+The process kit is sky130A under $PDK_ROOT (default /opt/pdk), with the
+model library libs.tech/combined/sky130.lib.spice and Magic's technology
+files from libs.tech/magic. Build output goes to build/ and is never
+committed.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| sizing/ | hand sizing (sizing.tcl), its inputs, the device characterisation and the generated parameter files |
+| primitives/ | tg_pair and guard_ring generators in Magic Tcl, their SPICE templates and the netlister |
+| benches/ | ngspice decks |
+| signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
+| tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
+| doc/ | design review table and reports |
+
+sizing/params.tcl and sizing/devices.tcl are generated files, committed with
+their generators. The layout generators and the netlister read the same
+parameter file, so LVS holds the schematic and the layout to one set of
+sizes.
