@@ -1,0 +1,9 @@
+set param(s1_sum.wn) 4.2
+set param(s1_sum.wp) 8.4
+set param(s1_sum.l) 0.5
+set param(narrow.wn) 0.58
+set param(narrow.wp) 1.74
+set param(narrow.l) 0.5
+set param(odd.wn) 4.215
+set param(odd.wp) 8.4
+set param(odd.l) 0.5
