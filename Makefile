@@ -45,6 +45,7 @@ signoff: layouts netlists
 
 test: extracted
 	tclsh tests/all.tcl
+	tclsh benches/ron_tg.tcl
 	signoff run signoff/summer.toml
 
 clean:
