@@ -36,7 +36,10 @@ proc draw::via1 {x y} {
 # device from the kit's generator, placed with its origin at x y
 proc draw::device {type name x y w l args} {
     magic::box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l m 1 nf 1 guard 0 {*}$args
+    if {[string match ?fet_* $type]} {
+        lappend args m 1 nf 1 guard 0
+    }
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l {*}$args
     select cell $name
     set definition [instance list celldef $name]
     delete
@@ -57,4 +60,16 @@ proc draw::write_gds {cell path} {
     load $cell -silent
     file mkdir [file dirname $path]
     gds write $path
+}
+
+proc draw::via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc draw::via4 {x y} {
+    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }

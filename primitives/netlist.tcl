@@ -12,6 +12,21 @@ proc netlist::half {width} {
     return [format %g $value]
 }
 
+# repeated mim units, since no subcircuit of the project carries m
+proc netlist::units {prefix count top bottom side} {
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines "$prefix$i $top $bottom sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
+    return [join $lines \n]
+}
+
+proc netlist::dummies {map} {
+    set rows [llength $map]
+    set columns [llength [lindex $map 0]]
+    expr {2 * ($rows + $columns) + 4}
+}
+
 proc netlist::expand {path position} {
     global param
     if {![file readable $path]} {

@@ -51,3 +51,9 @@ set input(power.target_ff) 350
 set input(window) 0.03
 set input(injection.budget) 0.005
 set input(noise.limit_uv) 100
+
+# capacitor array inside the dummy ring, top row first
+set input(array.map) {{a A a A} {c P p C} {C B b c} {A a A a}}
+
+# 3 sigma of each coefficient from the mim units
+set input(mismatch.limit) 0.01

@@ -12,6 +12,7 @@ set param(cq_ff) 50.00
 set param(cp_ff) 183.52
 set param(cp.w_um) 9.43
 set param(cp.l_um) 9.43
+set param(array.map) {{a A a A} {c P p C} {C B b c} {A a A a}}
 set param(s1_in.wn) 3.70
 set param(s1_in.wp) 11.10
 set param(s1_in.l) 0.50

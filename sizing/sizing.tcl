@@ -11,6 +11,7 @@ namespace eval ::sizing {
         drv.edge_ns
         power.limit_uw power.vdd power.f_hz power.target_ff
         window injection.budget noise.limit_uv
+        array.map mismatch.limit
     }
 
     variable positions {
@@ -72,6 +73,8 @@ proc ::sizing::readInputs {path} {
         set value [dict get $inputs $key]
         if {$key eq "tg.ratios"} {
             numbers $value "input($key) in $path"
+        } elseif {$key eq "array.map"} {
+            continue
         } elseif {[llength $value] != 1} {
             error "input($key) in $path is not a number: \"$value\""
         } else {
@@ -698,6 +701,95 @@ proc ::sizing::judgeNoise {capFf temps limitUv} {
     dict create figure $figure temp $hottest verdict [expr {$figure <= $limitUv ? "pass" : "unmet"}]
 }
 
+# capacitor array map
+# rows are listed from the top; upper case is the p half and lower case its
+# mirror in the n half: a/A cf1, b/B cf2, c/C cf3, p/P cp
+
+proc ::sizing::mapGroups {} {
+    return {A cf1 a cf1 B cf2 b cf2 C cf3 c cf3 P cp p cp}
+}
+
+proc ::sizing::checkMap {map units} {
+    set groups [mapGroups]
+    set rows [llength $map]
+    if {$rows == 0} {
+        error "array map is empty"
+    }
+    set columns [llength [lindex $map 0]]
+    set positions [dict create]
+    set y [expr {$rows - 1}]
+    foreach row $map {
+        if {[llength $row] != $columns} {
+            error "array map row \"$row\" has [llength $row] units, not $columns"
+        }
+        set mirror [lreverse [lmap letter $row {
+            expr {[string is upper $letter] ? [string tolower $letter] : [string toupper $letter]}
+        }]]
+        if {$mirror ne $row} {
+            error "array map row \"$row\" is not the mirror of its n half"
+        }
+        set x 0
+        foreach letter $row {
+            if {![dict exists $groups $letter]} {
+                error "array map holds an unknown unit \"$letter\""
+            }
+            dict lappend positions $letter [list $x $y]
+            incr x
+        }
+        incr y -1
+    }
+
+    set centre_x [expr {($columns - 1) / 2.0}]
+    set centre_y [expr {($rows - 1) / 2.0}]
+    set offsets [dict create]
+    foreach letter {A a B b C c P p} {
+        set group [dict get $groups $letter]
+        set found [expr {[dict exists $positions $letter] ? [llength [dict get $positions $letter]] : 0}]
+        if {$found != [dict get $units $group]} {
+            error "array map has $found units of $letter, $group needs [dict get $units $group]"
+        }
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach place [dict get $positions $letter] {
+            lassign $place x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+        }
+        set dx [expr {$sum_x / $found - $centre_x}]
+        set dy [expr {$sum_y / $found - $centre_y}]
+        if {abs($dx) > 0.5 + 1e-9 || abs($dy) > 0.5 + 1e-9} {
+            error "array map puts the centroid of $letter at ($dx, $dy) pitches from the centre"
+        }
+        dict set offsets $letter [list $dx $dy]
+    }
+    return $offsets
+}
+
+# coefficient mismatch
+# each coefficient is X / T per half with X the group and T the island; the
+# units are independent with an absolute sigma that grows as the root of the
+# area, and the two halves average in the differential sum
+
+proc ::sizing::coefficientSigma {units u sigmaUnit cpFf fixedFf group} {
+    set variance_unit [expr {pow($sigmaUnit * $u, 2)}]
+    set x [expr {[dict get $units $group] * $u}]
+    set total [expr {$fixedFf + $cpFf}]
+    set others [expr {$variance_unit * $cpFf / $u}]
+    foreach name {cf1 cf2 cf3} {
+        set total [expr {$total + [dict get $units $name] * $u}]
+        if {$name ne $group} {
+            set others [expr {$others + [dict get $units $name] * $variance_unit}]
+        }
+    }
+    set own [expr {[dict get $units $group] * $variance_unit}]
+    set half [expr {sqrt($own * pow(1.0 / $x - 1.0 / $total, 2) + $others / pow($total, 2))}]
+    expr {$half / sqrt(2.0)}
+}
+
+proc ::sizing::judgeMismatch {threeSigma limit} {
+    dict create figure $threeSigma verdict [expr {$threeSigma <= $limit ? "pass" : "fail"}]
+}
+
 # the whole sizing
 
 proc ::sizing::run {inputs devices} {
@@ -728,6 +820,8 @@ proc ::sizing::run {inputs devices} {
     }
     set drawn [expr {$side + [dict get $devices mim,nom,dw_um]}]
     dict set r mim_sigma [expr {[dict get $devices mim,mm] / $drawn}]
+    dict set r map [dict get $inputs array.map]
+    dict set r centroids [checkMap [dict get $inputs array.map] $units]
 
     # switches and drivers
     set sizes [sizeSwitches $devices $inputs]
@@ -746,6 +840,13 @@ proc ::sizing::run {inputs devices} {
     dict set r cp_ff $cp
     set cpSide [mimSide $devices $cp $inputs]
     dict set r cp_side $cpSide
+
+    # coefficient mismatch from the mim units
+    set fixed [expr {[dict get $isle cpar] + $cq}]
+    foreach group {cf1 cf2 cf3} coefficient {a_in a_l1 a_l2} {
+        set sigma [coefficientSigma $units $u [dict get $r mim_sigma] $cp $fixed $group]
+        dict set r mismatch $coefficient [judgeMismatch [expr {3.0 * $sigma}] [dict get $inputs mismatch.limit]]
+    }
 
     # coefficients at tt
     set cf1 [expr {[dict get $units cf1] * $u}]
@@ -870,6 +971,21 @@ proc ::sizing::report {r} {
     lappend lines [format "  mismatch sigma %.3f %% a unit" [expr {[dict get $r mim_sigma] * 100}]]
     lappend lines [format "  units cf1:cf2:cf3:cp %s:%s:%s:%s" \
         {*}[lmap name {cf1 cf2 cf3 cp} {dict get $r units $name}]]
+    lappend lines "  array map, top row first, inside the dummy ring"
+    foreach row [dict get $r map] {
+        lappend lines "    [join $row { }]"
+    }
+    set offsets {}
+    dict for {letter offset} [dict get $r centroids] {
+        lappend offsets [format "%s %+.2f %+.2f" $letter {*}$offset]
+    }
+    lappend lines "  centroid offsets in pitches: [join $offsets {, }]"
+    set spread {}
+    dict for {coefficient judged} [dict get $r mismatch] {
+        lappend spread [format "%s %.3f %%" $coefficient [expr {[dict get $judged figure] * 100}]]
+    }
+    lappend lines [format "  3 sigma from the mim mismatch: %s, max %.1f %%" [join $spread {, }] \
+        [expr {[dict get $inputs mismatch.limit] * 100}]]
     lappend lines ""
 
     lappend lines "coefficients (equation 5)"
@@ -987,6 +1103,10 @@ proc ::sizing::report {r} {
     }
     lappend lines [format "  %-10s %-28s %s" spread \
         [format "%.2f %%, max %.0f %%" [expr {$worst * 100}] [expr {[dict get $inputs window] * 100}]] $verdict]
+    set worst [lindex [lsort -real -decreasing [lmap {name judged} [dict get $r mismatch] {dict get $judged figure}]] 0]
+    lappend lines [format "  %-10s %-28s %s" mismatch \
+        [format "%.3f %%, max %.1f %%" [expr {$worst * 100}] [expr {[dict get $inputs mismatch.limit] * 100}]] \
+        [expr {$worst <= [dict get $inputs mismatch.limit] ? "pass" : "fail"}]]
     lappend lines [format "  %-10s %-28s %s" noise \
         [format "%.0f uV, max %.0f uV" [dict get $noise figure] [dict get $inputs noise.limit_uv]] \
         [dict get $noise verdict]]
@@ -1012,7 +1132,8 @@ proc ::sizing::paramsText {r} {
         cq_ff [format %.2f [dict get $inputs cq_ff]] \
         cp_ff [format %.2f [dict get $r cp_ff]] \
         cp.w_um [format %.2f [dict get $r cp_side]] \
-        cp.l_um [format %.2f [dict get $r cp_side]]]
+        cp.l_um [format %.2f [dict get $r cp_side]] \
+        array.map [dict get $r map]]
     foreach {pos joins phase kind} $positions {
         set size [dict get $r sizes $pos]
         set wp 0

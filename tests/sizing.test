@@ -334,4 +334,42 @@ test sizing-9.2 {the unmet noise row still exits 0 with every judgement printed}
     list [dict get $run status] $rows
 } -result {0 {settling floor injection power spread noise}}
 
+test sizing-10.1 {the committed map passes with offsets within half a pitch} -body {
+    set offsets [::sizing::checkMap {{a A a A} {c P p C} {C B b c} {A a A a}} \
+        {cf1 4 cf2 1 cf3 2 cp 1}]
+    list [dict get $offsets A] [dict get $offsets B] [dict get $offsets p]
+} -result {{0.0 0.0} {-0.5 -0.5} {0.5 0.5}}
+
+test sizing-10.2 {a group with one unit too few fails} -body {
+    ::sizing::checkMap {{a A a A} {c P p C} {C B b c} {A a A a}} {cf1 4 cf2 2 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*B*cf2 needs 2*}
+
+test sizing-10.3 {a row that is not the mirror of its n half fails} -body {
+    ::sizing::checkMap {{a A a A} {c P p C} {C B c b} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*not the mirror*}
+
+test sizing-10.4 {a centroid just past half a pitch fails} -body {
+    ::sizing::checkMap {{P B b p} {a A a A} {c C c C} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*centroid*}
+
+test sizing-10.5 {an unknown unit fails} -body {
+    ::sizing::checkMap {{a A a A} {c P p C} {x B b X} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*unknown unit*}
+
+test sizing-11.1 {one unit of Cf2 in a 2400 fF island gives 3 sigma of 0.075 %} -body {
+    rounded [expr {3 * [::sizing::coefficientSigma {cf1 4 cf2 1 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf2] * 100}]
+} -result 0.075
+
+test sizing-11.2 {mismatch just past 1 % fails and just inside passes} -body {
+    list [dict get [::sizing::judgeMismatch 0.01001 0.01] verdict] \
+        [dict get [::sizing::judgeMismatch 0.00999 0.01] verdict]
+} -result {fail pass}
+
+test sizing-11.3 {the smaller group has the larger spread, either order} -body {
+    set one [::sizing::coefficientSigma {cf1 4 cf2 1 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf2]
+    set four [::sizing::coefficientSigma {cf1 4 cf2 1 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf1]
+    set swapped [::sizing::coefficientSigma {cf1 1 cf2 4 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf1]
+    list [expr {$one > $four}] [expr {$swapped > [::sizing::coefficientSigma {cf1 1 cf2 4 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf2]}]
+} -result {1 1}
+
 cleanupTests
