@@ -4,10 +4,10 @@ export PDK_ROOT PDK
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PARAMS = sizing/params.tcl
-TEST_CELLS = tg_pair_test guard_ring_test
+TEST_CELLS = tg_pair_test guard_ring_test mim_array_test
 GDS = $(TEST_CELLS:%=build/gds/%.gds)
 NETLISTS = $(TEST_CELLS:%=build/spice/%.spice)
-PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/build.tcl
+PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
 .PHONY: all layouts netlists extracted sizing devices ron signoff test clean
 
@@ -30,6 +30,9 @@ build/gds/%.gds: $(PRIMITIVES) $(PARAMS)
 
 build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s1_sum primitives/tg_pair_test.spice=s1_sum
+
+build/spice/mim_array_test.spice: primitives/mim_array.spice primitives/netlist.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/mim_array.spice
 
 build/spice/guard_ring_test.spice: primitives/guard_ring.spice primitives/netlist.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/guard_ring.spice
