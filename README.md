@@ -14,10 +14,12 @@ for battery-powered sensors.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into build/ and runs `signoff run signoff/summer.toml` |
-| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`) and then the same sign-off |
+| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check and the two one-point comparisons, and then the same sign-off |
 | `make sizing` | reruns the hand sizing, which rewrites sizing/params.tcl |
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
+| `make mim-cap` | compares the capacitance of the extracted MiM array with the hand figure |
+| `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
 describes it). Its last line is the verdict, and only `SIGNOFF PASS` is signed
@@ -46,7 +48,8 @@ committed.
 | folder | content |
 |---|---|
 | sizing/ | hand sizing (sizing.tcl), its inputs, the device characterisation and the generated parameter files |
-| primitives/ | tg_pair and guard_ring generators in Magic Tcl, their SPICE templates and the netlister |
+| primitives/ | tg_pair, guard_ring and mim_array generators in Magic Tcl, their SPICE templates and the netlister |
+| checks/ | layout presence check, which reads the GDS |
 | benches/ | ngspice decks |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
