@@ -9,7 +9,7 @@ GDS = $(TEST_CELLS:%=build/gds/%.gds)
 NETLISTS = $(TEST_CELLS:%=build/spice/%.spice)
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap check-layout signoff test clean
 
 all: layouts netlists
 
@@ -43,12 +43,20 @@ extracted: layouts netlists
 ron: extracted
 	tclsh benches/ron_tg.tcl
 
+mim-cap: extracted
+	tclsh benches/mim_cap.tcl
+
+check-layout: layouts
+	tclsh checks/layout_presence.tcl $(GDS)
+
 signoff: layouts netlists
 	signoff run signoff/summer.toml
 
 test: extracted
 	tclsh tests/all.tcl
+	tclsh checks/layout_presence.tcl $(GDS)
 	tclsh benches/ron_tg.tcl
+	tclsh benches/mim_cap.tcl
 	signoff run signoff/summer.toml
 
 clean:

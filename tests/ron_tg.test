@@ -36,11 +36,11 @@ proc bench {args} {
 }
 
 proc verdict {hand measured} {
-    ::ron_tg::closing [::ron_tg::judge $hand $measured]
+    ::onepoint::closing ron_tg [::onepoint::judge [::ron_tg::hands $hand] $measured]
 }
 
 proc outcomes {hand measured} {
-    lmap row [::ron_tg::judge $hand $measured] {lindex $row end}
+    lmap row [::onepoint::judge [::ron_tg::hands $hand] $measured] {lindex $row end}
 }
 
 proc figure {run name} {
@@ -93,18 +93,18 @@ test ron_tg-3.2 {a params file without the hand figure fails without judging} -b
 } -match glob -result {2 {ron_tg: FAIL cannot run: */no_key.tcl sets no param(s1_sum.ron_tt_ohm)}}
 
 test ron_tg-3.3 {a garbled figure in the ngspice log is refused} -body {
-    ::ron_tg::readLog [::ron_tg::readFile [cases garbled.log]]
+    ::onepoint::readLog [::onepoint::readFile [cases garbled.log]] $::ron_tg::figures
 } -returnCodes error -result {ngspice printed ron_n_ohm = "1.24@8l8e+0 3", not a positive number}
 
 test ron_tg-3.4 {a log cut short before the second figure is refused} -body {
-    ::ron_tg::readLog [::ron_tg::readFile [cases truncated.log]]
+    ::onepoint::readLog [::onepoint::readFile [cases truncated.log]] $::ron_tg::figures
 } -returnCodes error -result {ngspice printed no ron_n_ohm}
 
 # real runs
 test ron_tg-4.1 {schematic devices alone, without parasitics, run and pass} -constraints simulator -body {
     set run [bench -netlist [cases schematic.spice] -params [cases params.tcl] -dir [runFolder schematic]]
     list [dict get $run status] [dict get $run closing] \
-        [::ron_tg::isPositive [figure $run ron_p_ohm]] [::ron_tg::isPositive [figure $run ron_n_ohm]]
+        [::onepoint::isPositive [figure $run ron_p_ohm]] [::onepoint::isPositive [figure $run ron_n_ohm]]
 } -result {0 {ron_tg: PASS} 1 1}
 
 # the extracted netlist is built outside the tests, and its figures move with the sizing, so
@@ -113,7 +113,7 @@ test ron_tg-4.2 {extracted netlist runs and is judged, skipped when build/extrac
     set run [bench -netlist $extracted -params [cases params.tcl] -dir [runFolder extracted]]
     list [dict get $run status] [string match {ron_tg: PASS} [dict get $run closing]] \
         [string match {ron_tg: FAIL *cannot run*} [dict get $run closing]] \
-        [::ron_tg::isPositive [figure $run ron_p_ohm]] [::ron_tg::isPositive [figure $run ron_n_ohm]]
+        [::onepoint::isPositive [figure $run ron_p_ohm]] [::onepoint::isPositive [figure $run ron_n_ohm]]
 } -match regexp -result {^(0 1|1 0) 0 1 1$}
 
 cleanupTests

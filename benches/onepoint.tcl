@@ -1,0 +1,246 @@
+namespace eval ::onepoint {
+    variable low 0.8
+    variable high 1.25
+}
+
+proc ::onepoint::readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::onepoint::writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::onepoint::isNumber {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    # nan passes string is double but makes expr raise
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+proc ::onepoint::isPositive {value} {
+    expr {[isNumber $value] && $value > 0}
+}
+
+# params
+proc ::onepoint::params {path keys} {
+    if {![file isfile $path]} {
+        error "no params file $path"
+    }
+    set child [interp create -safe]
+    set status [catch {$child eval [readFile $path]} message]
+    set values [dict create]
+    if {!$status} {
+        foreach key $keys {
+            if {[$child eval [list info exists param($key)]]} {
+                dict set values $key [$child eval [list set param($key)]]
+            }
+        }
+    }
+    interp delete $child
+    if {$status} {
+        error "$path does not load: $message"
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$path sets no param($key)"
+        }
+        set value [dict get $values $key]
+        if {![isPositive $value]} {
+            error "param($key) in $path is \"$value\", not a positive number"
+        }
+    }
+    return $values
+}
+
+# figures from the log
+proc ::onepoint::complaint {log} {
+    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $log line]} {
+        return [string trim $line]
+    }
+    return ""
+}
+
+# figures named in signed may be any finite number; the rest must be positive.
+proc ::onepoint::readLog {log figures {signed {}}} {
+    set line [complaint $log]
+    if {$line ne ""} {
+        error "ngspice complained: $line"
+    }
+    set measured [dict create]
+    foreach name $figures {
+        set values [regexp -all -inline -line "^\\s*$name\\s*=(.*)\$" $log]
+        set count [expr {[llength $values] / 2}]
+        if {$count == 0} {
+            error "ngspice printed no $name"
+        }
+        if {$count > 1} {
+            error "ngspice printed $name $count times"
+        }
+        set value [string trim [lindex $values 1]]
+        if {$name in $signed} {
+            if {![isNumber $value]} {
+                error "ngspice printed $name = \"$value\", not a number"
+            }
+        } elseif {![isPositive $value]} {
+            error "ngspice printed $name = \"$value\", not a positive number"
+        }
+        dict set measured $name $value
+    }
+    return $measured
+}
+
+# run a deck
+# the deck includes models.spice and the netlist under includeName, both laid in the run folder.
+proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}}} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no model library at $library"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+
+    file mkdir $folder
+    set log [file join $folder ngspice.log]
+    file delete $log
+    writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    writeFile [file join $folder models.spice] ".lib \"$library\" $corner\n"
+    file copy -force $netlist [file join $folder $includeName]
+    file copy -force $deck [file join $folder deck.spice]
+
+    # ngspice reads .spiceinit and the includes from the folder it starts in
+    set start [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice > ngspice.log 2>@1} message]
+    cd $start
+    if {![file isfile $log]} {
+        error "ngspice wrote no $log: [string trim $message]"
+    }
+    set text [readFile $log]
+    if {$status} {
+        set line [complaint $text]
+        if {$line ne ""} {
+            set message $line
+        }
+        error "ngspice failed in $folder: [string trim $message]"
+    }
+    return [readLog $text $figures $signed]
+}
+
+# judging
+# hands holds the hand figure of each judged figure; the other measured figures are only shown.
+proc ::onepoint::judge {hands measured} {
+    variable low
+    variable high
+    dict for {name hand} $hands {
+        if {![dict exists $measured $name]} {
+            error "no $name measured"
+        }
+    }
+    set rows {}
+    dict for {name value} $measured {
+        if {![dict exists $hands $name]} {
+            lappend rows [list $name "" $value "" shown]
+            continue
+        }
+        set hand [dict get $hands $name]
+        set ratio [expr {double($value) / $hand}]
+        set outcome [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]
+        lappend rows [list $name $hand $value $ratio $outcome]
+    }
+    return $rows
+}
+
+proc ::onepoint::closing {bench rows} {
+    variable low
+    variable high
+    set judged 0
+    set failures {}
+    foreach row $rows {
+        lassign $row name hand value ratio outcome
+        if {$outcome eq "shown"} {
+            continue
+        }
+        incr judged
+        if {$outcome ne "pass"} {
+            lappend failures [format "%s ratio %.3f outside %.2f to %.2f" $name $ratio $low $high]
+        }
+    }
+    if {$judged == 0} {
+        return "$bench: FAIL no figures"
+    }
+    if {[llength $failures]} {
+        return "$bench: FAIL [join $failures {, }]"
+    }
+    return "$bench: PASS"
+}
+
+proc ::onepoint::table {rows} {
+    set width 10
+    foreach row $rows {
+        set width [expr {max($width, [string length [lindex $row 0]])}]
+    }
+    set lines [list [format "%-*s %10s %10s %7s  %s" $width figure hand extracted ratio result]]
+    foreach row $rows {
+        lassign $row name hand value ratio outcome
+        if {$outcome eq "shown"} {
+            lappend lines [format "%-*s %10s %10.1f %7s  %s" $width $name - $value - "not judged"]
+        } else {
+            lappend lines [format "%-*s %10.1f %10.1f %7.3f  %s" $width $name $hand $value $ratio $outcome]
+        }
+    }
+    return [join $lines \n]
+}
+
+# command line
+proc ::onepoint::usage {} {
+    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-dir RUNDIR?"
+    exit 2
+}
+
+# measure is called with the netlist, params file and run folder, and returns the hand
+# figures and the measured figures as two dicts.
+proc ::onepoint::main {bench arguments defaults measure} {
+    if {[llength $arguments] % 2} {
+        usage
+    }
+    set options $defaults
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            usage
+        }
+        dict set options $option $value
+    }
+    set netlist [dict get $options -netlist]
+
+    # an exit status of 2 means nothing was judged
+    if {[catch {
+        if {![file isfile $netlist]} {
+            error "no netlist $netlist"
+        }
+        lassign [{*}$measure $netlist [dict get $options -params] [dict get $options -dir]] hands measured
+        set rows [judge $hands $measured]
+    } message]} {
+        puts "$bench: FAIL cannot run: $message"
+        exit 2
+    }
+
+    puts [table $rows]
+    set verdict [closing $bench $rows]
+    puts $verdict
+    exit [expr {$verdict ne "$bench: PASS"}]
+}
