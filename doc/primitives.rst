@@ -1,0 +1,111 @@
+Layout primitives
+=================
+
+The summer is built from three primitives, each a Magic Tcl generator in
+primitives/ with a SPICE template beside it. The generators read their sizes
+from sizing/params.tcl, and primitives/netlist.tcl fills the same sizes into
+the templates, so LVS holds schematic and layout to one set of numbers.
+Transistors and MiM capacitors come from Magic's sky130 device generators,
+and everything else (placement, wiring, rings, dummies and labels) is drawn
+by the project's own Tcl. Every primitive builds a test cell that signoff
+judges on its own.
+
+tg_pair
+-------
+
+A matched pair of transmission gates for the p and n halves of one switch
+position. Every device is split into two fingers, placed in the order
+a b b a, so that both halves share one centroid. The nfet row lies below
+the pfet row, and metal1 stripes join each nfet terminal to the pfet terminal
+above it. Four metal2 tracks in the corridor between the rows carry the
+terminals, and the corridor also leaves room for the two guard rings, whose
+sides there are drawn in local interconnect only so that the stripes can
+cross them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ap, bp
+     - terminals of the p-half gate
+   * - an, bn
+     - terminals of the n-half gate
+   * - ctl
+     - nfet gates, metal1 bar below the nfet row
+   * - ctlb
+     - pfet gates, metal1 bar above the pfet row
+   * - vdd, vss
+     - pfet and nfet bodies, through the rings of the level above
+
+Each device must be at least 0.84 um wide, so that a finger is not narrower
+than the kit's 0.42 um. The sampling switches of Cf2 (s2_in and s2_bot,
+0.58 um nfets) are narrower, so the pair needs a single-finger form before
+the summer can use it.
+
+guard_ring
+----------
+
+A closed tap ring whose inner edge is a given box. Kind p draws a p-tap ring
+on the substrate, kind n an n-tap ring inside an n-well that also covers the
+box. Every side carries tap, contacts and local interconnect, and the sides
+that are not named bare also carry metal1, which ties the ring to vss or vdd.
+The n-tap and p-tap rings of neighbouring rows must stay 0.76 um apart
+(diff/tap.20).
+
+mim_array
+---------
+
+A common-centroid array of cap_mim_m3_1 units for both halves, inside a full
+ring of dummy units. The map of sizing/params.tcl places, per half, four units
+of Cf1, one of Cf2, two of Cf3 and the Cp position, and every p group is the
+mirror image of its n group. The generator prints the centroid offsets, which
+are zero for Cf1 and Cf3 and half a pitch in each direction for the
+single-unit Cf2 and Cp. Cp is drawn at its own smaller size in its slot. The
+top plates (t1p, t2p, sump and the n nets) rise through via4 to metal5 lines
+across each row, and the bottom plates (b1p, b2p, b3p and the n nets) drop
+through via2 to metal2 lines under the row. The lines end on metal4 and metal3
+spines, the p nets on the left and the n nets on the right. The dummy plates
+are joined all round in metal3 and metal4 and carry vss, which also takes the
+bottom plates of both Cp units.
+
+The pitch follows from the MiM rules: 1.2 um between bottom plates (capm.2b)
+and 1.34 um from a capm to unrelated metal3 (capm.11).
+
+Figures
+-------
+
+The figures below are from ``make test`` on the commit that added this page.
+Areas and wiring capacitance are signoff's, the on-resistance is
+``tclsh benches/ron_tg.tcl`` and the capacitances are
+``tclsh benches/mim_cap.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test cell
+     - area
+     - wiring
+     - comparison
+   * - tg_pair_test (s1_sum, 4.2/8.4 um)
+     - 93.4 um2
+     - 25.0 fF
+     - on-resistance at tt, 3.3 V, 27 C and 1.65 V: 1242.9 ohm (p half) and
+       1243.8 ohm (n half) against 1128 ohm by hand, ratio 1.10
+   * - guard_ring_test
+     - 59.7 um2
+     - 12.4 fF
+     - none
+   * - mim_array_test (6 by 6 units)
+     - 8505.3 um2
+     - 606.2 fF
+     - Cf1 1260.3 fF against 1200.5 fF by hand, one unit 314.0 fF against
+       300.1 fF, ratio 1.05; bottom plates of Cf1 54.9 fF and top plates
+       49.1 fF to everything else
+
+The extracted units read about 5 % above the kit's area and perimeter
+figure. The excess is a coupling capacitor that Magic puts between the top
+and bottom nets of every unit (14.9 fF for a 12.1 um unit), which looks like
+the metal4 to metal3 overlap counted through the capm, where the kit's model
+already holds the plate capacitance. This is not settled, and the Cp trim on
+the extracted summer will read it.
