@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PARAMS = sizing/params.tcl
-TEST_CELLS = tg_pair_test guard_ring_test mim_array_test
+TEST_CELLS = tg_pair_test tg_pair_small_test guard_ring_test mim_array_test
 GDS = $(TEST_CELLS:%=build/gds/%.gds)
 NETLISTS = $(TEST_CELLS:%=build/spice/%.spice)
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
@@ -28,8 +28,11 @@ build/gds/%.gds: $(PRIMITIVES) $(PARAMS)
 	ZARPS_CELL=$* $(MAGIC) primitives/build.tcl < /dev/null > build/log/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
 
-build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl $(PARAMS)
+build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s1_sum primitives/tg_pair_test.spice=s1_sum
+
+build/spice/tg_pair_small_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s2_in primitives/tg_pair_test.spice=s2_in=tg_pair_small_test
 
 build/spice/mim_array_test.spice: primitives/mim_array.spice primitives/netlist.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/mim_array.spice

@@ -38,10 +38,12 @@ cross them.
    * - vdd, vss
      - pfet and nfet bodies, through the rings of the level above
 
-Each device must be at least 0.84 um wide, so that a finger is not narrower
-than the kit's 0.42 um. The sampling switches of Cf2 (s2_in and s2_bot,
-0.58 um nfets) are narrower, so the pair needs a single-finger form before
-the summer can use it.
+A pair whose nfet or pfet is narrower than 0.84 um keeps every device whole,
+in the order a b with the b gate mirrored, because a finger must not be
+narrower than the kit's 0.42 um. The second test cell, tg_pair_small_test,
+is drawn at the size of the Cf2 sampling switch (s2_in, 0.58/1.74 um) in
+this form. The netlister takes the finger order from the generator's own
+geometry procedure, so the two cannot differ.
 
 guard_ring
 ----------
@@ -92,6 +94,10 @@ Areas and wiring capacitance are signoff's, the on-resistance is
      - 25.0 fF
      - on-resistance at tt, 3.3 V, 27 C and 1.65 V: 1242.9 ohm (p half) and
        1243.8 ohm (n half) against 1128 ohm by hand, ratio 1.10
+   * - tg_pair_small_test (s2_in, 0.58/1.74 um)
+     - 37.0 um2
+     - see signoff's report
+     - none
    * - guard_ring_test
      - 59.7 um2
      - 12.4 fF

@@ -12,6 +12,7 @@ proc build_cell {cell} {
 
     switch -- $cell {
         tg_pair_test { tg_pair::test_cell $cell s1_sum }
+        tg_pair_small_test { tg_pair::test_cell $cell s2_in }
         guard_ring_test { guard_ring::test_cell $cell }
         mim_array_test { mim_array::test_cell $cell }
         default { error "no generator for cell '$cell'" }

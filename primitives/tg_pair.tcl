@@ -8,13 +8,24 @@ namespace eval tg_pair {
     variable contact_shift 0.155
 }
 
-# every device is split into two fingers for the order a b b a
-proc tg_pair::check_widths {wn wp} {
-    foreach width [list $wn $wp] {
-        if {$width < 0.84} {
-            error "tg_pair needs widths of 0.84 um or more for two fingers, got $width"
-        }
+# devices of 0.84 um and more are split into two fingers in the order
+# a b b a; narrower ones stay whole in the order a b
+proc tg_pair::fingers {wn wp} {
+    if {$wn >= 0.84 && $wp >= 0.84} {
+        return 2
     }
+    return 1
+}
+
+proc tg_pair::finger_width {width count} {
+    set value [expr {$width / double($count)}]
+    if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
+        error "a finger of $width um / $count is off the 0.005 um grid"
+    }
+    if {$value < 0.42 - 1e-9} {
+        error "a finger of $value um is under the 0.42 um device minimum"
+    }
+    return [format %g $value]
 }
 
 # placement of the pair; the n row sits below the p row and the corridor
@@ -25,12 +36,16 @@ proc tg_pair::geometry {wn wp l} {
     variable track_pitch
     variable diff_half
 
-    check_widths $wn $wp
-    set count 2
-    set order {a b b a}
-    set flipped {0 0 1 1}
-    set finger_n [expr {$wn / $count}]
-    set finger_p [expr {$wp / $count}]
+    set count [fingers $wn $wp]
+    if {$count == 2} {
+        set order {a b b a}
+        set flipped {0 0 1 1}
+    } else {
+        set order {a b}
+        set flipped {0 1}
+    }
+    set finger_n [finger_width $wn $count]
+    set finger_p [finger_width $wp $count]
 
     set centres {}
     for {set i 0} {$i < [llength $order]} {incr i} {

@@ -27,11 +27,26 @@ test netlist-1 "tg_pair at s1_sum splits each device into two fingers" -body {
         [regexp -all {pfet_g5v0d10v5 w=4.2 l=0.5} $text] [regexp -all {\sm=} $text]
 } -result {0 4 4 0}
 
-test netlist-2 "a width under two fingers of 0.42 um fails" -body {
+test netlist-2 "a pair too narrow for two fingers keeps one finger a device" -body {
     lassign [netlister -params $cases/params.tcl -out $out/b.spice \
         $root/primitives/tg_pair.spice=narrow] status output
+    set text [slurp $out/b.spice]
+    list $status [regexp -all {nfet_g5v0d10v5 w=0.58 l=0.5} $text] \
+        [regexp -all {pfet_g5v0d10v5 w=1.74 l=0.5} $text]
+} -result {0 2 2}
+
+test netlist-2.1 "a device under 0.42 um fails" -body {
+    lassign [netlister -params $cases/params.tcl -out $out/b1.spice \
+        $root/primitives/tg_pair.spice=tiny] status output
     list $status [string match *0.42* $output]
 } -result {1 1}
+
+test netlist-2.2 "the test cell takes the name given after the position" -body {
+    lassign [netlister -params $cases/params.tcl -out $out/b2.spice \
+        $root/primitives/tg_pair.spice=narrow $root/primitives/tg_pair_test.spice=narrow=small_test] status output
+    set text [slurp $out/b2.spice]
+    list $status [regexp -all {\.subckt small_test } $text] [regexp -all {tg_pair_narrow\n} $text]
+} -result {0 1 1}
 
 test netlist-3 "a half width off the grid fails" -body {
     lassign [netlister -params $cases/params.tcl -out $out/c.spice \

@@ -7,3 +7,6 @@ set param(narrow.l) 0.5
 set param(odd.wn) 4.215
 set param(odd.wp) 8.4
 set param(odd.l) 0.5
+set param(tiny.wn) 0.40
+set param(tiny.wp) 1.74
+set param(tiny.l) 0.5
