@@ -6,7 +6,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 PARAMS = sizing/params.tcl
 TEST_CELLS = tg_pair_test tg_pair_small_test guard_ring_test mim_array_test
 GDS = $(TEST_CELLS:%=build/gds/%.gds)
-NETLISTS = $(TEST_CELLS:%=build/spice/%.spice)
+NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
+SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
 .PHONY: all layouts netlists extracted sizing devices ron mim-cap check-layout signoff test clean
@@ -34,8 +35,12 @@ build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test
 build/spice/tg_pair_small_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s2_in primitives/tg_pair_test.spice=s2_in=tg_pair_small_test
 
-build/spice/mim_array_test.spice: primitives/mim_array.spice primitives/netlist.tcl $(PARAMS)
-	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/mim_array.spice
+build/spice/mim_array_test.spice: primitives/mim_array.spice primitives/mim_array_test.spice primitives/netlist.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/mim_array.spice primitives/mim_array_test.spice
+
+build/spice/summer.spice: blocks/summer/summer.spice primitives/mim_array.spice primitives/tg_pair.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
+	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ blocks/summer/summer.spice primitives/mim_array.spice \
+		$(SUMMER_SWITCHES:%=primitives/tg_pair.spice=%)
 
 build/spice/guard_ring_test.spice: primitives/guard_ring.spice primitives/netlist.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/guard_ring.spice

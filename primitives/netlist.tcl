@@ -29,6 +29,18 @@ proc netlist::units {prefix count top bottom side} {
     return [join $lines \n]
 }
 
+proc netlist::inverter {name in out} {
+    global param
+    return [join [list \
+        "x${name}n $out $in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=$param(drv.wn) l=$param(s1_cm.l)" \
+        "x${name}p $out $in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=$param(drv.wp) l=$param(s1_cm.l)"] \n]
+}
+
+proc netlist::nfet {name drain gate source position} {
+    global param
+    return "x$name $drain $gate $source vss sky130_fd_pr__nfet_g5v0d10v5 w=$param($position.wn) l=$param($position.l)"
+}
+
 proc netlist::dummies {map} {
     set rows [llength $map]
     set columns [llength [lindex $map 0]]
