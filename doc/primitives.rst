@@ -77,7 +77,8 @@ and 1.34 um from a capm to unrelated metal3 (capm.11).
 Figures
 -------
 
-The figures below are from ``make test`` on the commit that added this page.
+The figures below are from ``make test`` (run by .ci/run on a clean clone)
+on the commit that added the single-finger form of tg_pair.
 Areas and wiring capacitance are signoff's, the on-resistance is
 ``tclsh benches/ron_tg.tcl`` and the capacitances are
 ``tclsh benches/mim_cap.tcl``.
@@ -96,7 +97,7 @@ Areas and wiring capacitance are signoff's, the on-resistance is
        1243.8 ohm (n half) against 1128 ohm by hand, ratio 1.10
    * - tg_pair_small_test (s2_in, 0.58/1.74 um)
      - 37.0 um2
-     - see signoff's report
+     - 9.8 fF
      - none
    * - guard_ring_test
      - 59.7 um2
