@@ -62,10 +62,7 @@ signoff: layouts netlists
 
 test: extracted
 	tclsh tests/all.tcl
-	tclsh checks/layout_presence.tcl $(GDS)
-	tclsh benches/ron_tg.tcl
-	tclsh benches/mim_cap.tcl
-	signoff run signoff/summer.toml
+	$(MAKE) --no-print-directory check-layout ron mim-cap signoff
 
 clean:
 	rm -rf build
