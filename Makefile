@@ -10,7 +10,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look check-layout signoff test clean
 
 all: layouts netlists
 
@@ -54,6 +54,9 @@ ron: extracted
 mim-cap: extracted
 	tclsh benches/mim_cap.tcl
 
+first-look: netlists
+	tclsh benches/first_look.tcl
+
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS)
 
@@ -62,7 +65,7 @@ signoff: layouts netlists
 
 test: extracted
 	tclsh tests/all.tcl
-	$(MAKE) --no-print-directory check-layout ron mim-cap signoff
+	$(MAKE) --no-print-directory check-layout ron mim-cap first-look signoff
 
 clean:
 	rm -rf build

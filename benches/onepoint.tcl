@@ -100,8 +100,9 @@ proc ::onepoint::readLog {log figures {signed {}}} {
 }
 
 # run a deck
-# the deck includes models.spice and the netlist under includeName, both laid in the run folder.
-proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}}} {
+# the deck includes models.spice and the netlist under includeName, both laid in the run folder,
+# and any further includes that files holds as name and text.
+proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}} {files {}}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -121,6 +122,9 @@ proc ::onepoint::simulate {deck netlist includeName folder corner figures {signe
     writeFile [file join $folder models.spice] ".lib \"$library\" $corner\n"
     file copy -force $netlist [file join $folder $includeName]
     file copy -force $deck [file join $folder deck.spice]
+    dict for {name text} $files {
+        writeFile [file join $folder $name] $text
+    }
 
     # ngspice reads .spiceinit and the includes from the folder it starts in
     set start [pwd]
@@ -212,9 +216,7 @@ proc ::onepoint::usage {} {
     exit 2
 }
 
-# measure is called with the netlist, params file and run folder, and returns the hand
-# figures and the measured figures as two dicts.
-proc ::onepoint::main {bench arguments defaults measure} {
+proc ::onepoint::options {arguments defaults} {
     if {[llength $arguments] % 2} {
         usage
     }
@@ -225,6 +227,13 @@ proc ::onepoint::main {bench arguments defaults measure} {
         }
         dict set options $option $value
     }
+    return $options
+}
+
+# measure is called with the netlist, params file and run folder, and returns the hand
+# figures and the measured figures as two dicts.
+proc ::onepoint::main {bench arguments defaults measure} {
+    set options [options $arguments $defaults]
     set netlist [dict get $options -netlist]
 
     # an exit status of 2 means nothing was judged

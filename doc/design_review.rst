@@ -43,10 +43,16 @@ Findings
      - Every figure is read 10 ns after ph1 falls at the gates. The sizing
        budgets the signal-dependent injection of the ph2 and ph2d gates
        together at 0.5 % of the gain. The sizing run gives the ph1d edge as
-       +8.8 % of the held value, after the read point.
-     - tests/sizing.test (injection judged, a case past the budget fails).
-       The budget is unmet: the sizing run gives 0.974 % (see below). Not
-       built yet: the coefficient bench with the defined read point.
+       +4.7 % of the held value on the input and first loop paths and
+       +12.3 % on the second loop path, after the read point. The first
+       look at the schematic (``tclsh benches/first_look.tcl``) reads
+       +3.4 %, +4.1 % and +14.8 %.
+     - tests/sizing.test (injection judged, a case past the budget fails)
+       and benches/first_look.tcl, which reads both points on the
+       schematic and holds their difference to the hand figure within a
+       factor of 2. The budget is unmet: the sizing run gives 0.974 % (see
+       below). Not built yet: the coefficient bench with the defined read
+       point.
    * - R3
      - A d delay that reaches the other pair makes ph2d, ph1 and ph1d high
        together, and a_in falls to about 0.72. Driver skew at ss, -40 C and
@@ -54,8 +60,10 @@ Findings
      - medium
      - Neither ph1 nor ph1d may overlap ph2 or ph2d at the switch gates. The
        generator rejects a d delay that reaches the other pair.
-     - Not built yet: the phase generator, its Icarus boundary cases and the
-       overlap assertion of the coefficient bench.
+     - benches/first_look.tcl fails on any overlap of the gate phases
+       inside the block (none at tt on the schematic). Not built yet: the
+       phase generator, its Icarus boundary cases and the overlap assertion
+       of the coefficient bench.
    * - R4
      - The kT/C noise of one cycle is 2kT/Cp, 191 uV rms at 300 fF and
        125 C, not the 96 uV of the rough form.

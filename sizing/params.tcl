@@ -49,3 +49,5 @@ set param(rst.l) 0.50
 set param(drv.wn) 0.50
 set param(drv.wp) 1.00
 set param(s1_sum.ron_tt_ohm) 1128
+set param(ph1d_injection) 0.0472
+set param(ph1d_injection.l2) 0.1228

@@ -1,0 +1,113 @@
+summer first look: held sum and gate overlap at tt, 3.3 V, 27 C, three cycles
+
+* first_look.tcl lays the library, a copy of the netlist and the drive of one path in the run folder
+.include models.spice
+.include summer.spice
+.include drive.spice
+
+.temp 27
+.options reltol=1e-4
+
+* supplies and common mode
+vvdd vdd 0 dc 3.3
+vvss vss 0 dc 0
+vvcm vcm 0 dc 1.65
+
+* inputs through 1 kOhm
+vinp inp_src 0 dc {1.65 + vd_in / 2}
+vinn inn_src 0 dc {1.65 - vd_in / 2}
+vl1p l1p_src 0 dc {1.65 + vd_l1 / 2}
+vl1n l1n_src 0 dc {1.65 - vd_l1 / 2}
+vl2p l2p_src 0 dc {1.65 + vd_l2 / 2}
+vl2n l2n_src 0 dc {1.65 - vd_l2 / 2}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+rl1p l1p_src l1p 1k
+rl1n l1n_src l1n 1k
+rl2p l2p_src l2p 1k
+rl2n l2n_src l2n 1k
+
+* phases, edges starting at 0, 170, 195, 205, 375 and 390 ns
+vph1 ph1 0 pulse(0 3.3 0 2n 2n 168n 400n)
+vph1d ph1d 0 pulse(0 3.3 0 2n 2n 193n 400n)
+vph2 ph2 0 pulse(0 3.3 205n 2n 2n 168n 400n)
+vph2d ph2d 0 pulse(0 3.3 205n 2n 2n 183n 400n)
+
+* quantizer input
+cqp sump vss {cq}
+cqn sumn vss {cq}
+
+xdut vdd vss vcm inp inn l1p l1n l2p l2n sump sumn ph1 ph2 ph1d ph2d summer
+
+.tran 0.1n 1200n
+
+.control
+* gate probes
+set ph1_on = xdut.ph1_on
+set ph1d_on = xdut.ph1d_on
+set ph1d_off = xdut.ph1d_off
+set ph2_on = xdut.ph2_on
+set ph2_off = xdut.ph2_off
+set ph2d_on = xdut.ph2d_on
+set ph2d_off = xdut.ph2d_off
+set half = 1.65
+set third = 800n
+
+run
+
+* gate edges of the third cycle
+meas tran t_ph1_on when v($ph1_on)=$half fall=1 td=$third
+meas tran t_ph1d_on when v($ph1d_on)=$half fall=1 td=$third
+meas tran t_ph1d_off when v($ph1d_off)=$half rise=1 td=$third
+meas tran t_ph2_on when v($ph2_on)=$half rise=1 td=$third
+meas tran t_ph2_off when v($ph2_off)=$half fall=1 td=$third
+meas tran t_ph2d_on when v($ph2d_on)=$half rise=1 td=$third
+meas tran t_ph2d_off when v($ph2d_off)=$half fall=1 td=$third
+
+* held sum, then after the ph1d edge
+let t_hold = t_ph1_on + 10n
+let t_open = t_ph1d_on
+if t_ph1d_off > t_open
+    let t_open = t_ph1d_off
+end
+let t_reset = t_ph2_on
+if t_ph2_off < t_reset
+    let t_reset = t_ph2_off
+end
+if t_ph2d_on < t_reset
+    let t_reset = t_ph2d_on
+end
+if t_ph2d_off < t_reset
+    let t_reset = t_ph2d_off
+end
+let t_after = (t_open + t_reset) / 2
+let sum = v(sump) - v(sumn)
+meas tran v_hold find sum at=$&t_hold
+meas tran v_after find sum at=$&t_after
+let sum_held_v = v_hold
+let sum_after_v = v_after
+let gap_after_ns = (t_reset - t_open) * 1e9
+print sum_held_v
+print sum_after_v
+print gap_after_ns
+
+* overlap on the 0.1 ns grid, summed over the three cycles
+linearize v($ph1_on) v($ph1d_on) v($ph1d_off) v($ph2_on) v($ph2_off) v($ph2d_on) v($ph2d_off)
+let step_ns = (time[1] - time[0]) * 1e9
+let on_ph1_on = v($ph1_on) gt $half
+let on_ph1d_on = v($ph1d_on) gt $half
+let on_ph1d_off = v($ph1d_off) lt $half
+let on_ph2_on = v($ph2_on) gt $half
+let on_ph2_off = v($ph2_off) lt $half
+let on_ph2d_on = v($ph2d_on) gt $half
+let on_ph2d_off = v($ph2d_off) lt $half
+foreach first ph1_on ph1d_on ph1d_off
+    foreach second ph2_on ph2_off ph2d_on ph2d_off
+        let both = on_$first and on_$second
+        let overlap_{$first}_{$second}_ns = mean(both) * length(both) * step_ns
+        print overlap_{$first}_{$second}_ns
+    end
+end
+.endc
+
+.end
