@@ -14,11 +14,12 @@ for battery-powered sensors.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into build/ and runs `signoff run signoff/summer.toml` |
-| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check and the two one-point comparisons, and then the same sign-off |
+| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check, the one-point comparisons and the first look, and then the same sign-off |
 | `make sizing` | reruns the hand sizing, which rewrites sizing/params.tcl |
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
 | `make mim-cap` | compares the capacitance of the extracted MiM array with the hand figure |
+| `make first-look` | drives the summer through three cycles at tt and compares both read points with the hand figures |
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
@@ -50,7 +51,8 @@ committed.
 | sizing/ | hand sizing (sizing.tcl), its inputs, the device characterisation and the generated parameter files |
 | primitives/ | tg_pair, guard_ring and mim_array generators in Magic Tcl, their SPICE templates and the netlister |
 | checks/ | layout presence check, which reads the GDS |
-| benches/ | ngspice decks |
+| blocks/summer/ | the summer's schematic template, with its phase drivers |
+| benches/ | ngspice decks and the Tcl that runs and judges them |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
 | doc/ | design review table and reports |
