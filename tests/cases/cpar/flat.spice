@@ -1,0 +1,34 @@
+* summer, extracted by Magic, with resistors for the switches and known wiring
+.subckt summer vss vdd vcm inp inn l1p l1n l2p l2n sump sumn ph1 ph2 ph1d ph2d
+X0 t1p__label0xt0 b1p SKY130_FD_PR__CAP_MIM_M3_1 l=12.1 w=12.1
+X1 t1n b1n sky130_fd_pr__cap_mim_m3_1
++ l=12.1 w=12.1
+X2 t2p b2p sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1
+X3 t2n b2n sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1
+X4 sump b3p sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1
+X5 sumn b3n sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1
+X6 sump vss sky130_fd_pr__cap_mim_m3_1 l=9.43 w=9.43
+X7 sumn vss sky130_fd_pr__cap_mim_m3_1 l=9.43 w=9.43
+X8 vss vss sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1
+Rw0 t1p t1p__label0xt0 1.5
+Rs1p t1p sump 1k
+Rs2p t2p sump 1k
+Rs1n t1n sumn 1k
+Rs2n t2n sumn 1k
+Rb1p b1p vcm 1k
+Rb1n b1n vcm 1k
+Rb2p b2p vcm 1k
+Rb2n b2n vcm 1k
+Rb3p b3p l2p 1k
+Rb3n b3n l2n 1k
+Cw0 t1p__label0xt0 b1p 15f
+Cw1 t1n b1n 15f
+Cw2 t2p b2p 4f
+Cw3 t2n b2n 4f
+Cw4 sump vss 20f
+Cw5 sumn vss 30f
+Cw6 t1p vss 10f
+Cw7 t1n vss 10f
+Cw8 t2p vss 5f
+Cw9 t2n vss 5f
+.ends summer
