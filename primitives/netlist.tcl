@@ -2,6 +2,14 @@
 namespace eval netlist {}
 source [file join [file dirname [file normalize [info script]]] tg_pair.tcl]
 
+# junction areas as Magic's generator draws a single finger, 0.29 um of
+# diffusion on each side, so that the schematic carries the junctions too
+proc netlist::junctions {width} {
+    set area [format %.4g [expr {0.29 * $width}]]
+    set perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 # fingers of a transmission-gate pair, in the order that tg_pair draws them
 proc netlist::tg_fingers {position} {
     global param
@@ -14,7 +22,7 @@ proc netlist::tg_fingers {position} {
             set half [expr {$side eq "a" ? "p" : "n"}]
             set near [expr {$flip ? "b" : "a"}]
             set far [expr {$flip ? "a" : "b"}]
-            lappend lines "x$kind$side[dict get $count $side] $near$half $gate $far$half $body sky130_fd_pr__${model}_g5v0d10v5 w=$width l=$param($position.l)"
+            lappend lines "x$kind$side[dict get $count $side] $near$half $gate $far$half $body sky130_fd_pr__${model}_g5v0d10v5 w=$width l=$param($position.l) [junctions $width]"
         }
     }
     return [join $lines \n]
@@ -32,13 +40,13 @@ proc netlist::units {prefix count top bottom side} {
 proc netlist::inverter {name in out} {
     global param
     return [join [list \
-        "x${name}n $out $in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=$param(drv.wn) l=$param(s1_cm.l)" \
-        "x${name}p $out $in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=$param(drv.wp) l=$param(s1_cm.l)"] \n]
+        "x${name}n $out $in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=$param(drv.wn) l=$param(s1_cm.l) [junctions $param(drv.wn)]" \
+        "x${name}p $out $in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=$param(drv.wp) l=$param(s1_cm.l) [junctions $param(drv.wp)]"] \n]
 }
 
 proc netlist::nfet {name drain gate source position} {
     global param
-    return "x$name $drain $gate $source vss sky130_fd_pr__nfet_g5v0d10v5 w=$param($position.wn) l=$param($position.l)"
+    return "x$name $drain $gate $source vss sky130_fd_pr__nfet_g5v0d10v5 w=$param($position.wn) l=$param($position.l) [junctions $param($position.wn)]"
 }
 
 proc netlist::dummies {map} {
