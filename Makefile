@@ -6,6 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 PARAMS = sizing/params.tcl
 TEST_CELLS = tg_pair_test tg_pair_small_test guard_ring_test mim_array_test
 GDS = $(TEST_CELLS:%=build/gds/%.gds)
+BLOCKS = build/gds/summer.gds
 NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
@@ -20,7 +21,7 @@ sizing:
 devices:
 	tclsh sizing/devchar.tcl
 
-layouts: $(GDS)
+layouts: $(GDS) $(BLOCKS)
 
 netlists: $(NETLISTS)
 
@@ -28,6 +29,8 @@ build/gds/%.gds: $(PRIMITIVES) $(PARAMS)
 	@mkdir -p build/gds build/log
 	ZARPS_CELL=$* $(MAGIC) primitives/build.tcl < /dev/null > build/log/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
+
+build/gds/summer.gds: blocks/summer/summer.tcl
 
 build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s1_sum primitives/tg_pair_test.spice=s1_sum
@@ -55,14 +58,14 @@ mim-cap: extracted
 	tclsh benches/mim_cap.tcl
 
 check-layout: layouts
-	tclsh checks/layout_presence.tcl $(GDS)
+	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
 
 signoff: layouts netlists
 	signoff run signoff/summer.toml
 
 test: extracted
 	tclsh tests/all.tcl
-	tclsh checks/layout_presence.tcl $(GDS)
+	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
 	tclsh benches/ron_tg.tcl
 	tclsh benches/mim_cap.tcl
 	signoff run signoff/summer.toml

@@ -15,6 +15,10 @@ proc build_cell {cell} {
         tg_pair_small_test { tg_pair::test_cell $cell s2_in }
         guard_ring_test { guard_ring::test_cell $cell }
         mim_array_test { mim_array::test_cell $cell }
+        summer {
+            uplevel #0 [list source $root/blocks/summer/summer.tcl]
+            summer::draw $cell
+        }
         default { error "no generator for cell '$cell'" }
     }
     draw::write_gds $cell $root/build/gds/$cell.gds

@@ -224,6 +224,7 @@ proc mim_array::draw {name} {
 
     # spines and ports
     set index 1
+    set spine_ends [dict create]
     foreach {plate names} $order {
         foreach base $names {
             foreach net [list ${base}p ${base}n] {
@@ -238,6 +239,7 @@ proc mim_array::draw {name} {
                     draw::rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
                     draw::pin $net metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] [expr {$low + 0.6}] $index
                 }
+                dict set spine_ends $net [list $plate $x $low]
                 incr index
             }
         }
@@ -245,6 +247,7 @@ proc mim_array::draw {name} {
     draw::pin vss metal4 -2 -2 2 2 $index
 
     save $name
+    return $spine_ends
 }
 
 # test cell: the array alone, with its ports labelled again in the top cell
