@@ -62,6 +62,20 @@ let cpar_n_ff = -1e15 * imag(i(vsumn)) / omega
 print cpar_n_ff
 alter vsumn acmag=0
 
+* both islands in antiphase, as the differential sum sees them
+* a capacitance between the p and n islands counts twice here, once from each side.
+alter vsump acmag=1
+alter vsumn acmag=1
+alter vsumn acphase=180
+ac lin 1 1meg 1meg
+let cdiff_p_ff = -1e15 * imag(i(vsump)) / omega
+let cdiff_n_ff = -1e15 * imag(i(vsumn) * exp(-j(pi))) / omega
+print cdiff_p_ff
+print cdiff_n_ff
+alter vsump acmag=0
+alter vsumn acmag=0
+alter vsumn acphase=0
+
 * plates with the summing gates open
 * with ph1d low each plate sees the open switch terminals and its wiring, which Ct1 and Ct2 count.
 alter vph1d dc=0

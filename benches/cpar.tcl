@@ -7,7 +7,10 @@ namespace eval ::cpar {
     variable ports {vdd vss vcm inp inn l1p l1n l2p l2n sump sumn ph1 ph2 ph1d ph2d}
     variable plates {t1p t2p t1n t2n}
     variable halves {cpar_p_ff cpar_n_ff}
-    variable keys {u_ff cpar_ff cq_ff}
+    variable differential {cdiff_p_ff cdiff_n_ff}
+    variable islands {p {t1p t2p sump} n {t1n t2n sumn}}
+    variable bottoms {p {b1p b2p b3p} n {b1n b2n b3n}}
+    variable keys {u_ff cpar_hand_ff cq_ff}
     variable low 0.5
     variable high 2.0
 }
@@ -113,10 +116,51 @@ proc ::cpar::strip {text} {
     dict create text [join $kept \n] dropped $dropped plates $named
 }
 
+# capacitance from an island to the bottom plates of its own half
+# Magic puts the metal4 to metal3 overlap of every unit beside the MiM, so it
+# carries the signal as the unit does and belongs to Cf, not to Cpar.
+proc ::cpar::value {word} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set word [string tolower $word]
+    if {[string is double -strict $word]} {
+        return $word
+    }
+    if {[regexp {^([-+0-9.e]+)(f|p|n|u|m)[a-z]*$} $word -> number unit] && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scales $unit]}]
+    }
+    error "capacitor value \"$word\" is not a number"
+}
+
+proc ::cpar::plateCoupling {text} {
+    variable islands
+    variable bottoms
+    set coupling [dict create p 0.0 n 0.0]
+    foreach statement [statements $text] {
+        set words [words $statement]
+        if {![string match -nocase c* [lindex $words 0]] || [llength $words] < 4} {
+            continue
+        }
+        set ends [lmap node [lrange $words 1 2] {
+            regsub {__.*$} [string tolower $node] {}
+        }]
+        foreach half {p n} {
+            foreach island [dict get $islands $half] {
+                foreach bottom [dict get $bottoms $half] {
+                    if {[lsort $ends] eq [lsort [list $island $bottom]]} {
+                        dict set coupling $half [expr {[dict get $coupling $half] + [value [lindex $words 3]] * 1e15}]
+                    }
+                }
+            }
+        }
+    }
+    return $coupling
+}
+
 # figures of one run
 proc ::cpar::figures {plates} {
     variable halves
-    concat $halves [lmap plate $plates {string cat c $plate _ff}]
+    variable differential
+    concat $halves $differential [lmap plate $plates {string cat c $plate _ff}]
 }
 
 # hand figures
@@ -138,7 +182,8 @@ proc ::cpar::measure {netlist params folder} {
     ::onepoint::writeFile $stripped [dict get $copy text]\n
     set figures [figures [dict get $copy plates]]
     set measured [::onepoint::simulate $deck $stripped summer.spice $folder $corner $figures]
-    dict create hands $hands measured $measured dropped [dict get $copy dropped] plates [dict get $copy plates]
+    dict create hands $hands measured $measured dropped [dict get $copy dropped] plates [dict get $copy plates] \
+        coupling [plateCoupling [dict get $copy text]]
 }
 
 # judging
@@ -147,7 +192,7 @@ proc ::cpar::judge {hands measured} {
     variable halves
     variable low
     variable high
-    set hand [dict get $hands cpar_ff]
+    set hand [dict get $hands cpar_hand_ff]
     set rows {}
     foreach name $halves {
         if {![dict exists $measured $name]} {
@@ -166,23 +211,30 @@ proc ::cpar::judge {hands measured} {
     return $rows
 }
 
-# the trim draws Cp from the larger half, so that neither island ends above u
-proc ::cpar::trim {hands measured} {
-    set p [dict get $measured cpar_p_ff]
-    set n [dict get $measured cpar_n_ff]
-    if {$n > $p} {
-        lassign [list n $n] half cpar
-    } else {
-        lassign [list p $p] half cpar
+# the trim draws Cp from the larger half, so that neither island ends above u.
+# it takes the island as the differential sum sees it, less the part that
+# runs to the half's own bottom plates.
+proc ::cpar::trim {hands measured {coupling {p 0.0 n 0.0}}} {
+    set best {}
+    foreach half {p n} {
+        set name cdiff_${half}_ff
+        if {![dict exists $measured $name]} {
+            set name cpar_${half}_ff
+        }
+        set cpar [expr {[dict get $measured $name] - [dict get $coupling $half]}]
+        if {$best eq "" || $cpar > [lindex $best 1]} {
+            set best [list $half $cpar [dict get $coupling $half]]
+        }
     }
+    lassign $best half cpar plates
     set cp [expr {[dict get $hands u_ff] - $cpar - [dict get $hands cq_ff]}]
-    dict create half $half cpar $cpar cp $cp
+    dict create half $half cpar $cpar cp $cp plates $plates
 }
 
 proc ::cpar::trimLine {hands trim} {
-    format "cp_trim_ff = %.2f (u %.2f - Cpar %.2f of the %s half - Cq %.2f)" \
+    format "cp_trim_ff = %.2f (u %.2f - Cpar %.2f of the %s half - Cq %.2f; %.2f fF to its own bottom plates left in Cf)" \
         [dict get $trim cp] [dict get $hands u_ff] [dict get $trim cpar] [dict get $trim half] \
-        [dict get $hands cq_ff]
+        [dict get $hands cq_ff] [dict get $trim plates]
 }
 
 proc ::cpar::closing {rows trim} {
@@ -226,7 +278,7 @@ proc ::cpar::main {arguments} {
         set run [measure $netlist [dict get $options -params] [dict get $options -dir]]
         set hands [dict get $run hands]
         set rows [judge $hands [dict get $run measured]]
-        set trim [trim $hands [dict get $run measured]]
+        set trim [trim $hands [dict get $run measured] [dict get $run coupling]]
     } message]} {
         puts "cpar: FAIL cannot run: $message"
         exit 2

@@ -1,7 +1,8 @@
 namespace eval mim_array {
     variable gap 1.3
-    variable top_offsets {-1.6 1.6 -4.8 4.8}
-    variable bottom_offsets {-1.0 1.0 -3.0 3.0}
+    variable top_offsets {-4.8 -1.6 1.6 4.8}
+    variable bottom_offsets {-3.0 -1.0 1.0 3.0}
+    variable cp_offset 3.2
     variable spine_pitch 2.0
     variable capm_shift 0.73
     variable strip 1.66
@@ -44,6 +45,52 @@ proc mim_array::slots {map} {
         }
     }
     return [list $columns $rows $slots]
+}
+
+# line places in a row. The island lines of the two halves couple as twice
+# their capacitance in the differential sum, so each half keeps to one side
+# of the row, two lines go to the outer places, and the half that faces the
+# next row alternates so that facing lines belong to one half. A row with a
+# cp keeps its lines within reach of the smaller cp plate.
+proc mim_array::line_offsets {plate nets row has_cp offsets} {
+    variable cp_offset
+    set first [expr {$row % 2 ? "p" : "n"}]
+    set ordered [concat [lsearch -all -inline -glob $nets *$first] \
+        [lsearch -all -inline -not -glob $nets *$first]]
+    set count [llength $nets]
+    if {$count == 1} {
+        set places {0.0}
+    } elseif {$count == 2} {
+        set outer [lindex $offsets end]
+        if {$plate eq "top" && $has_cp} {
+            set outer $cp_offset
+        }
+        set places [list -$outer $outer]
+    } elseif {$count == 3} {
+        set places [list [lindex $offsets 0] [lindex $offsets 1] [lindex $offsets end]]
+    } else {
+        set places $offsets
+    }
+    set result {}
+    foreach net $nets {
+        lappend result [lindex $places [lsearch -exact $ordered $net]]
+    }
+
+    # the bottom line of a cp goes to the inner place, within its plate
+    if {$plate eq "bottom" && $has_cp && "vss" in $nets && $count > 1} {
+        set there 0
+        for {set k 1} {$k < $count} {incr k} {
+            if {abs([lindex $result $k]) < abs([lindex $result $there])} {
+                set there $k
+            }
+        }
+        set inner [lindex $result $there]
+        set here [lsearch -exact $nets vss]
+        set swap [lindex $result $here]
+        lset result $here $inner
+        lset result $there $swap
+    }
+    return $result
 }
 
 proc mim_array::centroids {map} {
@@ -145,20 +192,21 @@ proc mim_array::draw {name} {
         set row [lmap slot $slots {expr {[lindex $slot 1] == $j && [lindex $slot 2] ne "dummy" ? $slot : [continue]}}]
         foreach plate {top bottom} offsets [list $top_offsets $bottom_offsets] {
             set row_nets {}
-            # cp nets take the inner lines, because the cp plate is smaller
+            set has_cp 0
             foreach slot $row {
                 lassign $slot i j letter group half
                 set net [net $group $half $plate]
                 if {$group eq "cp"} {
-                    set row_nets [linsert [lsearch -all -inline -not -exact $row_nets $net] 0 $net]
-                } elseif {$net ni $row_nets} {
+                    set has_cp 1
+                }
+                if {$net ni $row_nets} {
                     lappend row_nets $net
                 }
             }
             if {[llength $row_nets] > [llength $offsets]} {
                 error "row $j needs [llength $row_nets] $plate lines, the array has room for [llength $offsets]"
             }
-            foreach net $row_nets offset [lrange $offsets 0 [llength $row_nets]-1] {
+            foreach net $row_nets offset [line_offsets $plate $row_nets $j $has_cp $offsets] {
                 lappend lines [list $plate $net [expr {$j * $pitch_y + $offset}] $row $j]
             }
         }
@@ -186,11 +234,21 @@ proc mim_array::draw {name} {
             set x [expr {$i * $pitch_x}]
             set unit [expr {$group eq "cp" ? $cp_side : $side}]
             if {$plate eq "top"} {
-                if {abs($y - $j * $pitch_y) + 0.8 > $unit / 2.0 - 0.195} {
-                    error "a via4 at [format %.2f [expr {$y - $j * $pitch_y}]] um misses the top plate of a $unit um unit"
+                set offset [expr {$y - $j * $pitch_y}]
+                set reach [expr {$unit / 2.0 - 0.195 - 0.8}]
+                set landing $y
+                if {abs($offset) > $reach && $group eq "cp"} {
+                    # a cp trimmed below the line places takes its via near the
+                    # centre and a metal5 jog up to its line
+                    set landing [expr {$j * $pitch_y + ($offset < 0 ? -0.4 : 0.4)}]
+                    draw::rect metal5 [expr {$x - 0.8}] [expr {min($landing, $y) - 0.8}] \
+                        [expr {$x + 0.8}] [expr {max($landing, $y) + 0.8}]
+                }
+                if {abs($landing - $j * $pitch_y) > $reach} {
+                    error "a via4 at [format %.2f [expr {$landing - $j * $pitch_y}]] um misses the top plate of a $unit um unit"
                 }
                 lappend vias $x
-                draw::via4 $x $y
+                draw::via4 $x $landing
             } else {
                 lappend vias [expr {$x + $unit / 2.0 + 0.55}]
                 draw::via2 [lindex $vias end] $y

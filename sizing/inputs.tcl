@@ -57,3 +57,7 @@ set input(array.map) {{a A a A} {c P p C} {C B b c} {A a A a}}
 
 # 3 sigma of each coefficient from the mim units
 set input(mismatch.limit) 0.01
+
+# island Cpar of the larger half, less its own bottom plates, from
+# tclsh benches/cpar.tcl on the extracted summer; 0 keeps the hand figure
+set input(cpar_extracted_ff) 212.78

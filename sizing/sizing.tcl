@@ -11,7 +11,7 @@ namespace eval ::sizing {
         drv.edge_ns
         power.limit_uw power.vdd power.f_hz power.target_ff
         window injection.budget noise.limit_uv
-        array.map mismatch.limit
+        array.map mismatch.limit cpar_extracted_ff
     }
 
     variable positions {
@@ -832,6 +832,14 @@ proc ::sizing::run {inputs devices} {
 
     # island at tt and the drawn cp
     set isle [island $devices $reference $inputs $sizes]
+    dict set r cpar_hand [dict get $isle cpar]
+
+    # once the summer is extracted, the island's measured Cpar replaces the
+    # hand figure and the difference is carried to every corner as wiring
+    set measured [dict get $inputs cpar_extracted_ff]
+    set excess [expr {$measured > 0 ? $measured - [dict get $isle cpar] : 0.0}]
+    dict set r cpar_excess $excess
+    dict set isle cpar [expr {[dict get $isle cpar] + $excess}]
     dict set r island $isle
     set cp [expr {$u - [dict get $isle cpar] - $cq}]
     if {$cp <= 0} {
@@ -861,6 +869,7 @@ proc ::sizing::run {inputs devices} {
     set parasitics {cpar {} ct1 {} ct2 {}}
     foreach condition $all {
         set here [island $devices $condition $inputs $sizes]
+        dict set here cpar [expr {[dict get $here cpar] + $excess}]
         foreach name {cpar ct1 ct2} {
             dict lappend parasitics $name [dict get $here $name]
         }
@@ -1033,6 +1042,10 @@ proc ::sizing::report {r} {
 
     set isle [dict get $r island]
     lappend lines "island per half at tt"
+    if {[dict get $r cpar_excess] != 0} {
+        lappend lines [format "  Cpar by hand %.1f fF, on the extracted summer %.1f fF, so Cp is trimmed to %.1f fF" \
+            [dict get $r cpar_hand] [dict get $isle cpar] [dict get $r cp_ff]]
+    }
     lappend lines [format "  Cpar %.1f fF, Ct1 %.1f fF, Ct2 %.1f fF, Cq %.1f fF" \
         [dict get $isle cpar] [dict get $isle ct1] [dict get $isle ct2] [dict get $inputs cq_ff]]
     lappend lines [format "  over the corners: Cpar %.1f to %.1f fF, Ct1 %.1f to %.1f fF, Ct2 %.1f to %.1f fF" \
@@ -1131,6 +1144,7 @@ proc ::sizing::paramsText {r} {
         cf2.units [dict get $r units cf2] \
         cf3.units [dict get $r units cf3] \
         cpar_ff [format %.2f [dict get $isle cpar]] \
+        cpar_hand_ff [format %.2f [dict get $r cpar_hand]] \
         ct1_ff [format %.2f [dict get $isle ct1]] \
         ct2_ff [format %.2f [dict get $isle ct2]] \
         cq_ff [format %.2f [dict get $inputs cq_ff]] \

@@ -37,7 +37,7 @@ proc bench {args} {
 }
 
 # judging against a hand Cpar of 50 fF, with u = 300 fF and Cq = 50 fF
-set hands {u_ff 300 cpar_ff 50 cq_ff 50}
+set hands {u_ff 300 cpar_hand_ff 50 cq_ff 50}
 
 proc measured {p n args} {
     dict create cpar_p_ff $p cpar_n_ff $n {*}$args
@@ -126,19 +126,19 @@ test cpar-2.2 {the p half passing and the n half past its limit fails} -body {
 test cpar-3.1 {the trim takes Cpar from the p half when it is the larger} -body {
     set trim [::cpar::trim $hands [measured 70 60]]
     list [dict get $trim half] [dict get $trim cpar] [dict get $trim cp]
-} -result {p 70 180}
+} -result {p 70.0 180.0}
 
 test cpar-3.2 {the trim takes Cpar from the n half when it is the larger} -body {
     set trim [::cpar::trim $hands [measured 60 70]]
     list [dict get $trim half] [dict get $trim cpar] [dict get $trim cp]
-} -result {n 70 180}
+} -result {n 70.0 180.0}
 
 test cpar-3.3 {the trim line names the half and its parts} -body {
     ::cpar::trimLine $hands [::cpar::trim $hands [measured 60 70.5]]
-} -result {cp_trim_ff = 179.50 (u 300.00 - Cpar 70.50 of the n half - Cq 50.00)}
+} -result {cp_trim_ff = 179.50 (u 300.00 - Cpar 70.50 of the n half - Cq 50.00; 0.00 fF to its own bottom plates left in Cf)}
 
 test cpar-3.4 {a Cpar that leaves no Cp fails though its ratio passes} -body {
-    verdict [measured 200 260] {u_ff 300 cpar_ff 150 cq_ff 50}
+    verdict [measured 200 260] {u_ff 300 cpar_hand_ff 150 cq_ff 50}
 } -result {cpar: FAIL Cpar of the n half leaves Cp -10.00 fF}
 
 # the copy without mim lines
@@ -157,7 +157,7 @@ test cpar-4.2 {the ports of summer come in the order of the deck, with the plate
 test cpar-4.3 {only the plates the netlist names are probed} -body {
     set text [string map {t2n t2n_hidden} [::onepoint::readFile [cases flat.spice]]]
     list [dict get [::cpar::strip $text] plates] [::cpar::figures {t1p t2p}]
-} -result {{t1p t2p t1n} {cpar_p_ff cpar_n_ff ct1p_ff ct2p_ff}}
+} -result {{t1p t2p t1n} {cpar_p_ff cpar_n_ff cdiff_p_ff cdiff_n_ff ct1p_ff ct2p_ff}}
 
 test cpar-4.4 {a summer with other ports is refused} -body {
     ::cpar::strip [string map {" ph2d\n" " phase2d\n"} [::onepoint::readFile [cases flat.spice]]]
@@ -203,7 +203,7 @@ test cpar-6.1 {a flat netlist with known wiring gives its sums} -constraints sim
         [near [figure $run cpar_p_ff] 54 0.1] [near [figure $run cpar_n_ff] 64 0.1] \
         [near [figure $run ct1p_ff] 25 0.1] [near [figure $run ct2p_ff] 9 0.1] \
         [near [figure $run ct1n_ff] 25 0.1] [near [figure $run ct2n_ff] 9 0.1] \
-        [near [figure $run cp_trim_ff] 186 0.05] [string match {* of the n half *} [dict get $run output]]
+        [near [figure $run cp_trim_ff] 205 0.05] [string match {* of the n half *} [dict get $run output]]
 } -result {0 {cpar: PASS} 1 1 1 1 1 1 1 1}
 
 # the schematic's figures move with the sizing, so this run asks that both halves be read and
@@ -228,5 +228,38 @@ test cpar-6.3 {extracted netlist runs and is judged, skipped when build/extracte
         [string match {cpar: FAIL *cannot run*} [dict get $run closing]] \
         [::onepoint::isPositive [figure $run cpar_p_ff]] [::onepoint::isPositive [figure $run cpar_n_ff]]
 } -match regexp -result {^(0 1|1 0) 0 1 1$}
+
+test cpar-6.4 {the extracted island lies within a factor 2 of the hand Cpar} -constraints {simulator summerExtracted} -body {
+    set run [bench -netlist $extracted -params [file join $root sizing params.tcl] -dir [runFolder extracted_hand]]
+    dict get $run closing
+} -result {cpar: PASS}
+
+test cpar-7.1 {capacitance to a half's own bottom plates is summed from the netlist} -body {
+    set coupling [::cpar::plateCoupling [::onepoint::readFile [cases flat.spice]]]
+    list [format %.1f [dict get $coupling p]] [format %.1f [dict get $coupling n]]
+} -result {19.0 19.0}
+
+test cpar-7.2 {the trim leaves the bottom-plate part in Cf and takes the differential island} -body {
+    set trim [::cpar::trim $hands {cpar_p_ff 60 cpar_n_ff 60 cdiff_p_ff 80 cdiff_n_ff 70} {p 15 n 2}]
+    list [dict get $trim half] [format %.1f [dict get $trim cpar]] [format %.1f [dict get $trim cp]]
+} -result {n 68.0 182.0}
+
+test cpar-7.3 {the same with the halves the other way round} -body {
+    set trim [::cpar::trim $hands {cpar_p_ff 60 cpar_n_ff 60 cdiff_p_ff 70 cdiff_n_ff 80} {p 2 n 15}]
+    list [dict get $trim half] [format %.1f [dict get $trim cpar]] [format %.1f [dict get $trim cp]]
+} -result {p 68.0 182.0}
+
+test cpar-7.4 {a capacitor value that is not a number fails} -body {
+    ::cpar::plateCoupling "Cw0 t1p b1p 1.5x\n"
+} -returnCodes error -match glob -result {*not a number*}
+
+test cpar-7.5 {capacitance between the islands counts twice in the differential figure} -constraints simulator -body {
+    set text [::onepoint::readFile [cases flat.spice]]
+    set coupled [file join [runFolder coupled] coupled.spice]
+    file mkdir [file dirname $coupled]
+    ::onepoint::writeFile $coupled [string map {".ends summer" "Cw10 sump sumn 10f\n.ends summer"} $text]
+    set run [bench -netlist $coupled -params [cases params.tcl] -dir [runFolder coupled_run]]
+    list [near [figure $run cpar_p_ff] 64 0.1] [near [figure $run cdiff_p_ff] 74 0.1] [near [figure $run cdiff_n_ff] 84 0.1]
+} -result {1 1 1}
 
 cleanupTests

@@ -184,4 +184,39 @@ test first_look-7.1 {the schematic runs to a verdict, skipped when build/spice/s
     list [dict get $run status] [regexp {^first_look: (PASS|FAIL (?!cannot run))} [dict get $run closing]] $judged
 } -match regexp -result {^[01] 1 9$}
 
+# extracted summer
+# one run serves the three cases, because a run of the extracted block takes minutes.
+set extracted [file join $root build extracted summer.spice]
+testConstraint summerExtracted [file isfile $extracted]
+
+proc extractedRun {} {
+    global extractedRun extracted
+    if {![info exists extractedRun]} {
+        set extractedRun [bench -netlist $extracted -dir [runFolder extracted]]
+    }
+    return $extractedRun
+}
+
+proc rowsOf {run figure} {
+    set outcomes {}
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp "^(in|l1|l2) +$figure .* (pass|fail)\$" $line -> path outcome]} {
+            lappend outcomes $path $outcome
+        }
+    }
+    return $outcomes
+}
+
+test first_look-8.1 {the extracted summer meets equation 5 within 3 % on every path} -constraints {simulator summerExtracted} -body {
+    rowsOf [extractedRun] {a_\w+}
+} -result {in pass l1 pass l2 pass}
+
+test first_look-8.2 {the ph1d change of the extracted summer lies within a factor 2 of the hand figure} -constraints {simulator summerExtracted} -body {
+    rowsOf [extractedRun] ph1d
+} -result {in pass l1 pass l2 pass}
+
+test first_look-8.3 {no gate phases of the extracted summer overlap} -constraints {simulator summerExtracted} -body {
+    rowsOf [extractedRun] overlap
+} -result {in pass l1 pass l2 pass}
+
 cleanupTests
