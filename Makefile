@@ -11,7 +11,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar check-layout signoff test clean
 
 all: layouts netlists
 
@@ -59,6 +59,12 @@ mim-cap: extracted
 
 first-look: netlists
 	tclsh benches/first_look.tcl
+
+first-look-extracted: extracted
+	tclsh benches/first_look.tcl -netlist build/extracted/summer.spice -dir build/first_look_extracted
+
+cpar: extracted
+	tclsh benches/cpar.tcl
 
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)

@@ -19,7 +19,9 @@ for battery-powered sensors.
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
 | `make mim-cap` | compares the capacitance of the extracted MiM array with the hand figure |
-| `make first-look` | drives the summer through three cycles at tt and compares both read points with the hand figures |
+| `make first-look` | drives the summer schematic through three cycles at tt and compares both read points with the hand figures |
+| `make first-look-extracted` | the same on the extracted summer (about 12 minutes) |
+| `make cpar` | measures the island capacitance Cpar of the extracted summer, from which Cp is trimmed |
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
@@ -51,7 +53,7 @@ committed.
 | sizing/ | hand sizing (sizing.tcl), its inputs, the device characterisation and the generated parameter files |
 | primitives/ | tg_pair, guard_ring and mim_array generators in Magic Tcl, their SPICE templates and the netlister |
 | checks/ | layout presence check, which reads the GDS |
-| blocks/summer/ | the summer's schematic template, with its phase drivers |
+| blocks/summer/ | the summer's layout generator and schematic template, with its phase drivers |
 | benches/ | ngspice decks and the Tcl that runs and judges them |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
