@@ -33,8 +33,14 @@ Findings
        at tt, and a worst spread of 1.95 % (a_l1) over device and MiM
        corners.
      - tests/sizing.test (equation 5 cases, a spread just past the window
-       fails). Not built yet: the coefficient bench on the extracted summer
-       at every corner and the record of the Cp trim.
+       fails), and benches/cpar.tcl on the extracted summer, which measured
+       212.8 fF against the 66.5 fF of the hand estimate (a listed miss,
+       cpar-6.4). Cp was trimmed once from that figure to 37.2 fF. The first
+       look at the extracted summer then reads a_in 1.0562, a_l1 0.2654 and
+       a_l2 0.2538 at tt, because the layout's top-plate capacitance is four
+       to six times the hand Ct1 and Ct2 (a listed miss, first_look-8.1);
+       the figures and their runs are in the summer's reference page. Not
+       built yet: the coefficient bench at every corner.
    * - R2
      - The ph1d gates open after ph1 has floated the bottom plates and move
        the held value by +5 % to +9 %, past the 1.03 maximum when read
@@ -46,7 +52,10 @@ Findings
        +4.7 % of the held value on the input and first loop paths and
        +12.3 % on the second loop path, after the read point. The first
        look at the schematic (``tclsh benches/first_look.tcl``) reads
-       +3.4 %, +4.1 % and +14.8 %.
+       +3.4 %, +4.1 % and +14.8 %, and at the extracted summer +3.10 %,
+       +0.72 % and +13.35 %, where the hand hold capacitance of sump, which
+       leaves out the island's wiring, puts the hand figure too high (a
+       listed miss, first_look-8.2).
      - tests/sizing.test (injection judged, a case past the budget fails)
        and benches/first_look.tcl, which reads both points on the
        schematic and holds their difference to the hand figure within a
@@ -117,7 +126,8 @@ Cases of the second review
        at 50 fF a side, and draws Cp as u - Cpar - Cq (183.5 fF in the
        sizing run). Every bench must load sump and sumn with Cq, and the
        datasheet must state it.
-     - tests/sizing.test (equation 5 with Cq). Not built yet: the benches
+     - tests/sizing.test (equation 5 with Cq). The first look and the Cpar
+       bench load sump and sumn with Cq. Not built yet: the sign-off benches
        with the Cq load (release1:benches).
    * - S2
      - After ph1 falls the bottoms of Cf1 and Cf2 float, so l2p reaches
