@@ -48,9 +48,10 @@ Findings
      - high
      - Every figure is read 10 ns after ph1 falls at the gates. The sizing
        budgets the signal-dependent injection of the ph2 and ph2d gates
-       together at 0.5 % of the gain. The sizing run gives the ph1d edge as
-       +4.7 % of the held value on the input and first loop paths and
-       +12.3 % on the second loop path, after the read point. The first
+       together at 0.5 % of the gain. With the hand Cp of 183.5 fF the sizing
+       gave the ph1d edge as +4.7 % of the held value on the input and first
+       loop paths and +12.3 % on the second loop path, and with the trimmed
+       Cp the sizing run gives +11.2 % and +29.1 %, after the read point. The first
        look at the schematic (``tclsh benches/first_look.tcl``) reads
        +3.4 %, +4.1 % and +14.8 %, and at the extracted summer +3.10 %,
        +0.72 % and +13.35 %, where the hand hold capacitance of sump, which
