@@ -5,6 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set script [file join $root sizing sizing.tcl]
 set casesDirectory [file join $here cases sizing]
+file mkdir [file join $root build tests sizing]
+configure -tmpdir [file join $root build tests sizing]
 source $script
 
 proc case {name} {
@@ -283,18 +285,40 @@ test sizing-8.1 {missing inputs file fails} -body {
     list [dict get $run status] [string match "*does not exist*" [lastLine $run]]
 } -result {1 1}
 
+# a copy of the committed inputs with one line changed, so that the case
+# stays valid in every other entry
+proc variant {name line replacement} {
+    set channel [open [file join $::root sizing inputs.tcl]]
+    set text [read $channel]
+    close $channel
+    set at [string first $line\n $text]
+    if {$at < 0} {
+        error "the inputs hold no line \"$line\""
+    }
+    set text [string replace $text $at [expr {$at + [string length $line] - 1}] $replacement]
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 test sizing-8.2 {garbled value fails and names the entry} -body {
-    set run [sizing -inputs [case garbled_value.tcl] -params [file join [temporaryDirectory] params.tcl]]
+    set run [sizing -inputs [variant garbled_value.tcl {set input(u_ff) 300} {set input(u_ff) 3oo}] \
+        -params [file join [temporaryDirectory] params.tcl]]
     list [dict get $run status] [string match "*input(u_ff)*not a number*" [lastLine $run]]
 } -result {1 1}
 
 test sizing-8.3 {missing entry fails and names it} -body {
-    set run [sizing -inputs [case missing_entry.tcl] -params [file join [temporaryDirectory] params.tcl]]
+    set run [sizing -inputs [variant missing_entry.tcl {set input(cq_ff) 50} {}] \
+        -params [file join [temporaryDirectory] params.tcl]]
     list [dict get $run status] [string match "*no input(cq_ff)*" [lastLine $run]]
 } -result {1 1}
 
 test sizing-8.4 {inputs that do not parse fail} -body {
-    set run [sizing -inputs [case broken_syntax.tcl] -params [file join [temporaryDirectory] params.tcl]]
+    set line {set input(tg.ratios) {1 1.5 2 2.5 3 4}}
+    set run [sizing -inputs [variant broken_syntax.tcl $line [string range $line 0 end-1]] \
+        -params [file join [temporaryDirectory] params.tcl]]
     list [dict get $run status] [string match "*does not read*" [lastLine $run]]
 } -result {1 1}
 
