@@ -296,11 +296,7 @@ proc variant {name line replacement} {
         error "the inputs hold no line \"$line\""
     }
     set text [string replace $text $at [expr {$at + [string length $line] - 1}] $replacement]
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [makeFile $text $name]
 }
 
 test sizing-8.2 {garbled value fails and names the entry} -body {
