@@ -66,7 +66,12 @@ are zero for Cf1 and Cf3 and half a pitch in each direction for the
 single-unit Cf2 and Cp. Cp is drawn at its own smaller size in its slot. The
 top plates (t1p, t2p, sump and the n nets) rise through via4 to metal5 lines
 across each row, and the bottom plates (b1p, b2p, b3p and the n nets) drop
-through via2 to metal2 lines under the row. The lines end on metal4 and metal3
+through via2 to metal2 lines under the row. The metal5 lines of the two
+halves keep to opposite sides of a row, and facing lines of neighbouring rows
+belong to one half, because a capacitance between the two islands counts
+twice in the differential sum. A Cp smaller than the line places takes its
+via near its centre with a metal5 jog to its line, and its bottom line takes
+the inner place of the row. The lines end on metal4 and metal3
 spines, the p nets on the left and the n nets on the right. The dummy plates
 are joined all round in metal3 and metal4 and carry vss, which also takes the
 bottom plates of both Cp units.
@@ -78,7 +83,8 @@ Figures
 -------
 
 The figures below are from ``make test`` (run by .ci/run on a clean clone)
-on the commit that added the single-finger form of tg_pair.
+on the commit that trimmed Cp, whose array keeps the island lines of the two
+halves apart.
 Areas and wiring capacitance are signoff's, the on-resistance is
 ``tclsh benches/ron_tg.tcl`` and the capacitances are
 ``tclsh benches/mim_cap.tcl``.
@@ -106,9 +112,9 @@ Areas and wiring capacitance are signoff's, the on-resistance is
    * - mim_array_test (6 by 6 units)
      - 8505.3 um2
      - 606.2 fF
-     - Cf1 1260.3 fF against 1200.5 fF by hand, one unit 314.0 fF against
-       300.1 fF, ratio 1.05; bottom plates of Cf1 54.9 fF and top plates
-       49.1 fF to everything else
+     - Cf1 1260.7 fF against 1200.5 fF by hand, one unit 313.9 fF against
+       300.1 fF, ratio 1.05; bottom plates of Cf1 55.3 fF and top plates
+       43.7 fF to everything else
 
 The extracted units read about 5 % above the kit's area and perimeter
 figure. The excess is a coupling capacitor that Magic puts between the top
