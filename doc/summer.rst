@@ -41,9 +41,11 @@ gate of a pair switches one inverter delay after its nfet gate.
      - non-overlapping phases, buffered inside the block
 
 The figures on this page are from ``make cpar`` and
-``make first-look-extracted`` on the commit that trimmed Cp, except those
-marked as before the trim, which are from the same benches on the first
-extraction of the block.
+``make first-look-extracted`` on the commit that trimmed Cp. Those marked as
+before the trim are from the same benches with the hand Cp of 183.5 fF: the
+Cpar that the trim used is from the final array, and the first look before
+the trim is from the first extraction of the block, whose array still ran
+the lines of the two halves side by side (Cpar 233.2 fF there).
 
 Cp budget
 ---------
