@@ -11,7 +11,7 @@ namespace eval ::first_look {
     variable earlyGates {ph1_on ph1d_on ph1d_off}
     variable lateGates {ph2_on ph2_off ph2d_on ph2d_off}
     variable keys {
-        cf1.units cf2.units cf3.units u_ff cpar_ff ct1_ff ct2_ff cq_ff cp_ff
+        cf1.units cf2.units cf3.units u_ff cpar_hand_ff ct1_ff ct2_ff cq_ff cp_ff
         ph1d_injection ph1d_injection.l2
     }
 }
@@ -48,7 +48,7 @@ proc ::first_look::hands {params} {
     set cf1 [expr {[dict get $values cf1.units] * $u}]
     set cf2 [expr {[dict get $values cf2.units] * $u}]
     set cf3 [expr {[dict get $values cf3.units] * $u}]
-    set total [expr {$cf1 + $cf2 + $cf3 + [dict get $values cp_ff] + [dict get $values cpar_ff] + [dict get $values cq_ff]}]
+    set total [expr {$cf1 + $cf2 + $cf3 + [dict get $values cp_ff] + [dict get $values cpar_hand_ff] + [dict get $values cq_ff]}]
     dict create \
         in [dict create coefficient [expr {(2.0 * $cf1 + [dict get $values ct1_ff]) / $total}] \
             injection [dict get $values ph1d_injection]] \

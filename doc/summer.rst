@@ -90,8 +90,9 @@ First look
 3.3 V and 27 C, with 1 kOhm in series with every input and Cq on sump and
 sumn, and reads Vsump - Vsumn 10 ns after ph1 falls at the gates and again
 after ph1d has fallen, with +0.5 V differential on each path in turn. The
-hand figure is equation 5 with the hand Ct1 and Ct2 and the Cpar that Cp was
-trimmed with.
+hand figure is equation 5 with the hand Cpar, Ct1 and Ct2 and the drawn Cp,
+so that the schematic, whose island holds the devices alone, is held to the
+hand island, and the extracted block shows what the layout adds.
 
 .. list-table::
    :header-rows: 1
@@ -104,20 +105,22 @@ trimmed with.
    * - input
      - 0.5281 V
      - 1.0562
-     - 1.0083
+     - 1.0737
      - 0.5445 V (+3.10 %)
    * - first loop
      - 0.1327 V
      - 0.2654
-     - 0.2533
+     - 0.2698
      - 0.1336 V (+0.72 %)
    * - second loop
      - 0.1269 V
      - 0.2538
-     - 0.2500
+     - 0.2662
      - 0.1438 V (+13.35 %)
 
-No phase pair overlaps at the gates. Before the trim the same bench read
+No phase pair overlaps at the gates. The schematic reads a_in 1.0904,
+a_l1 0.2713 and a_l2 0.2686 with the trimmed Cp (``make first-look``),
+within 1.6 % of the same hand figures, because it lacks the layout's wiring. Before the trim the same bench read
 a_in 0.9903, a_l1 0.2476 and a_l2 0.2363 on the extraction with Cp at
 183.5 fF. The input and first loop coefficients stand about 4 % above the
 second loop one in both runs, so the Cp trim, which moves all three together,
