@@ -52,9 +52,10 @@ Findings
        gave the ph1d edge as +4.7 % of the held value on the input and first
        loop paths and +12.3 % on the second loop path, and with the trimmed
        Cp the sizing run gives +11.2 % and +29.1 %, after the read point. The first
-       look at the schematic (``tclsh benches/first_look.tcl``) reads
-       +3.4 %, +4.1 % and +14.8 %, and at the extracted summer +3.10 %,
-       +0.72 % and +13.35 %, where the hand hold capacitance of sump, which
+       look at the schematic (``tclsh benches/first_look.tcl``) read
+       +3.4 %, +4.1 % and +14.8 % with the hand Cp and reads +7.44 %,
+       +7.37 % and +36.09 % with the trimmed one, and at the extracted
+       summer +3.10 %, +0.72 % and +13.35 %, where the hand hold capacitance of sump, which
        leaves out the island's wiring, puts the hand figure too high (a
        listed miss, first_look-8.2).
      - tests/sizing.test (injection judged, a case past the budget fails)
