@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -179,9 +180,9 @@ test cpar-5.1 {a missing netlist fails without judging} -body {
 } -match glob -result {2 {cpar: FAIL cannot run: no netlist */absent.spice}}
 
 test cpar-5.2 {a params file without Cq fails without judging} -body {
-    set run [bench -netlist [cases flat.spice] -params [cases no_key.tcl] -dir [runFolder no_key]]
+    set run [bench -netlist [cases flat.spice] -params [helpers::withoutParam [cases params.tcl] cq_ff cpar_no_key.tcl] -dir [runFolder no_key]]
     list [dict get $run status] [dict get $run closing]
-} -match glob -result {2 {cpar: FAIL cannot run: */no_key.tcl sets no param(cq_ff)}}
+} -match glob -result {2 {cpar: FAIL cannot run: */cpar_no_key.tcl sets no param(cq_ff)}}
 
 test cpar-5.3 {a garbled figure in the ngspice log is refused} -body {
     ::onepoint::readLog [::onepoint::readFile [cases garbled.log]] [::cpar::figures $::cpar::plates]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -155,9 +156,9 @@ test first_look-6.1 {a missing netlist fails without judging} -body {
 } -match glob -result {2 {first_look: FAIL cannot run: no netlist */absent.spice}}
 
 test first_look-6.2 {a params file without the l2 ph1d figure fails without judging} -body {
-    set run [bench -netlist [cases stub.spice] -params [cases no_key.tcl] -dir [runFolder no_key]]
+    set run [bench -netlist [cases stub.spice] -params [helpers::withoutParam [cases params.tcl] ph1d_injection.l2 first_look_no_key.tcl] -dir [runFolder no_key]]
     list [dict get $run status] [dict get $run closing]
-} -match glob -result {2 {first_look: FAIL cannot run: */no_key.tcl sets no param(ph1d_injection.l2)}}
+} -match glob -result {2 {first_look: FAIL cannot run: */first_look_no_key.tcl sets no param(ph1d_injection.l2)}}
 
 test first_look-6.3 {a garbled reading in the ngspice log is refused} -body {
     ::first_look::readRun [::onepoint::readFile [cases garbled.log]]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -121,9 +122,9 @@ test mim_cap-4.1 {a missing netlist fails without judging} -body {
 } -match glob -result {2 {mim_cap: FAIL cannot run: no netlist */absent.spice}}
 
 test mim_cap-4.2 {a params file without the unit side fails without judging} -body {
-    set run [bench -netlist [cases array.spice] -params [cases no_key.tcl] -dir [runFolder no_key]]
+    set run [bench -netlist [cases array.spice] -params [helpers::withoutParam [cases params.tcl] mim.w_um mim_cap_no_key.tcl] -dir [runFolder no_key]]
     list [dict get $run status] [dict get $run closing]
-} -match glob -result {2 {mim_cap: FAIL cannot run: */no_key.tcl sets no param(mim.w_um)}}
+} -match glob -result {2 {mim_cap: FAIL cannot run: */mim_cap_no_key.tcl sets no param(mim.w_um)}}
 
 test mim_cap-4.3 {a garbled figure in the ngspice log is refused} -body {
     ::onepoint::readLog [::onepoint::readFile [cases garbled.log]] $::mim_cap::figures $::mim_cap::shown

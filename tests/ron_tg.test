@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -88,9 +89,9 @@ test ron_tg-3.1 {a missing netlist fails without judging} -body {
 } -match glob -result {2 {ron_tg: FAIL cannot run: no netlist */absent.spice}}
 
 test ron_tg-3.2 {a params file without the hand figure fails without judging} -body {
-    set run [bench -netlist [cases schematic.spice] -params [cases no_key.tcl] -dir [runFolder no_key]]
+    set run [bench -netlist [cases schematic.spice] -params [helpers::withoutParam [cases params.tcl] s1_sum.ron_tt_ohm ron_tg_no_key.tcl] -dir [runFolder no_key]]
     list [dict get $run status] [dict get $run closing]
-} -match glob -result {2 {ron_tg: FAIL cannot run: */no_key.tcl sets no param(s1_sum.ron_tt_ohm)}}
+} -match glob -result {2 {ron_tg: FAIL cannot run: */ron_tg_no_key.tcl sets no param(s1_sum.ron_tt_ohm)}}
 
 test ron_tg-3.3 {a garbled figure in the ngspice log is refused} -body {
     ::onepoint::readLog [::onepoint::readFile [cases garbled.log]] $::ron_tg::figures
