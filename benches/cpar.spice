@@ -5,6 +5,7 @@ summer island capacitance without the MiM units at 1 MHz, tt, 3.3 V, 27 C
 .include summer.spice
 
 .temp 27
+.options klu
 
 * supplies and common mode
 vvdd vdd 0 dc 3.3

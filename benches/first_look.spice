@@ -1,25 +1,27 @@
-summer first look: held sum and gate overlap at tt, 3.3 V, 27 C, three cycles
+summer first look: held sum and gate overlap over three cycles at one corner
 
-* first_look.tcl lays the library, a copy of the netlist and the drive of one path in the run folder
+* first_look.tcl lays the corner's models, a copy of the netlist and the drive of one path in the run folder
+* the models set vdd and the temperature of the corner
 .include models.spice
 .include summer.spice
 .include drive.spice
 
-.temp 27
 .options reltol=1e-4
+.options klu
+.csparam half={vdd / 2}
 
 * supplies and common mode
-vvdd vdd 0 dc 3.3
+vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
-vvcm vcm 0 dc 1.65
+vvcm vcm 0 dc {vdd / 2}
 
 * inputs through 1 kOhm
-vinp inp_src 0 dc {1.65 + vd_in / 2}
-vinn inn_src 0 dc {1.65 - vd_in / 2}
-vl1p l1p_src 0 dc {1.65 + vd_l1 / 2}
-vl1n l1n_src 0 dc {1.65 - vd_l1 / 2}
-vl2p l2p_src 0 dc {1.65 + vd_l2 / 2}
-vl2n l2n_src 0 dc {1.65 - vd_l2 / 2}
+vinp inp_src 0 dc {vdd / 2 + vd_in / 2}
+vinn inn_src 0 dc {vdd / 2 - vd_in / 2}
+vl1p l1p_src 0 dc {vdd / 2 + vd_l1 / 2}
+vl1n l1n_src 0 dc {vdd / 2 - vd_l1 / 2}
+vl2p l2p_src 0 dc {vdd / 2 + vd_l2 / 2}
+vl2n l2n_src 0 dc {vdd / 2 - vd_l2 / 2}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 rl1p l1p_src l1p 1k
@@ -28,10 +30,10 @@ rl2p l2p_src l2p 1k
 rl2n l2n_src l2n 1k
 
 * phases, edges starting at 0, 170, 195, 205, 375 and 390 ns
-vph1 ph1 0 pulse(0 3.3 0 2n 2n 168n 400n)
-vph1d ph1d 0 pulse(0 3.3 0 2n 2n 193n 400n)
-vph2 ph2 0 pulse(0 3.3 205n 2n 2n 168n 400n)
-vph2d ph2d 0 pulse(0 3.3 205n 2n 2n 183n 400n)
+vph1 ph1 0 pulse(0 {vdd} 0 2n 2n 168n 400n)
+vph1d ph1d 0 pulse(0 {vdd} 0 2n 2n 193n 400n)
+vph2 ph2 0 pulse(0 {vdd} 205n 2n 2n 168n 400n)
+vph2d ph2d 0 pulse(0 {vdd} 205n 2n 2n 183n 400n)
 
 * quantizer input
 cqp sump vss {cq}
@@ -39,7 +41,7 @@ cqn sumn vss {cq}
 
 xdut vdd vss vcm inp inn l1p l1n l2p l2n sump sumn ph1 ph2 ph1d ph2d summer
 
-.tran 0.1n 1200n
+.tran 1n 1200n
 
 .control
 * gate probes
@@ -50,19 +52,19 @@ set ph2_on = xdut.ph2_on
 set ph2_off = xdut.ph2_off
 set ph2d_on = xdut.ph2d_on
 set ph2d_off = xdut.ph2d_off
-set half = 1.65
 set third = 800n
 
 run
+set transient = $curplot
 
 * gate edges of the third cycle
-meas tran t_ph1_on when v($ph1_on)=$half fall=1 td=$third
-meas tran t_ph1d_on when v($ph1d_on)=$half fall=1 td=$third
-meas tran t_ph1d_off when v($ph1d_off)=$half rise=1 td=$third
-meas tran t_ph2_on when v($ph2_on)=$half rise=1 td=$third
-meas tran t_ph2_off when v($ph2_off)=$half fall=1 td=$third
-meas tran t_ph2d_on when v($ph2d_on)=$half rise=1 td=$third
-meas tran t_ph2d_off when v($ph2d_off)=$half fall=1 td=$third
+meas tran t_ph1_on when v($ph1_on)=$&half fall=1 td=$third
+meas tran t_ph1d_on when v($ph1d_on)=$&half fall=1 td=$third
+meas tran t_ph1d_off when v($ph1d_off)=$&half rise=1 td=$third
+meas tran t_ph2_on when v($ph2_on)=$&half rise=1 td=$third
+meas tran t_ph2_off when v($ph2_off)=$&half fall=1 td=$third
+meas tran t_ph2d_on when v($ph2d_on)=$&half rise=1 td=$third
+meas tran t_ph2d_off when v($ph2d_off)=$&half fall=1 td=$third
 
 * held sum, then after the ph1d edge
 let t_hold = t_ph1_on + 10n
@@ -91,16 +93,20 @@ print sum_held_v
 print sum_after_v
 print gap_after_ns
 
-* overlap on the 0.1 ns grid, summed over the three cycles
-linearize v($ph1_on) v($ph1d_on) v($ph1d_off) v($ph2_on) v($ph2_off) v($ph2d_on) v($ph2d_off)
-let step_ns = (time[1] - time[0]) * 1e9
-let on_ph1_on = v($ph1_on) gt $half
-let on_ph1d_on = v($ph1d_on) gt $half
-let on_ph1d_off = v($ph1d_off) lt $half
-let on_ph2_on = v($ph2_on) gt $half
-let on_ph2_off = v($ph2_off) lt $half
-let on_ph2d_on = v($ph2d_on) gt $half
-let on_ph2d_off = v($ph2d_off) lt $half
+* overlap on a 0.1 ns grid, summed over the three cycles
+* the gate probes are interpolated onto a grid of their own, because linearize would take the 1 ns step of the run.
+let points = floor(time[length(time) - 1] / 0.1n + 1.5)
+setplot new
+let grid = vector({$transient}.points) * 0.1n
+setscale grid
+let step_ns = 0.1
+let on_ph1_on = interpolate({$transient}.v($ph1_on)) gt half
+let on_ph1d_on = interpolate({$transient}.v($ph1d_on)) gt half
+let on_ph1d_off = interpolate({$transient}.v($ph1d_off)) lt half
+let on_ph2_on = interpolate({$transient}.v($ph2_on)) gt half
+let on_ph2_off = interpolate({$transient}.v($ph2_off)) lt half
+let on_ph2d_on = interpolate({$transient}.v($ph2d_on)) gt half
+let on_ph2d_off = interpolate({$transient}.v($ph2d_off)) lt half
 foreach first ph1_on ph1d_on ph1d_off
     foreach second ph2_on ph2_off ph2d_on ph2d_off
         let both = on_$first and on_$second

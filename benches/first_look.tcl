@@ -5,9 +5,13 @@ namespace eval ::first_look {
     variable corner tt
     variable paths {in l1 l2}
     variable drive 0.5
+    variable polarities {plus 1 minus -1}
     variable window 0.03
     variable low 0.5
     variable high 2.0
+    variable ideal {in 1.0 l1 0.25 l2 0.25}
+    variable nominalBar 0.005
+    variable cornerBar 0.02
     variable earlyGates {ph1_on ph1d_on ph1d_off}
     variable lateGates {ph2_on ph2_off ph2d_on ph2d_off}
     variable keys {
@@ -60,31 +64,77 @@ proc ::first_look::hands {params} {
 }
 
 # drive of one path
-proc ::first_look::driveText {path cqFf} {
+proc ::first_look::driveText {path cqFf {sign 1}} {
     variable paths
     variable drive
     set text ""
     foreach name $paths {
-        set volts [expr {$name eq $path ? $drive : 0.0}]
+        set volts [expr {$name eq $path ? $sign * $drive : 0.0}]
         append text ".param vd_$name=$volts\n"
     }
     append text ".param cq=${cqFf}f\n"
     return $text
 }
 
-proc ::first_look::measure {netlist params folder} {
+# each path runs at both polarities, and the halves of their difference and
+# sum give the path's own reading and the offset, so that the offset stays
+# out of the coefficients
+proc ::first_look::combine {plus minus} {
+    set run [dict create]
+    foreach name {sum_held_v sum_after_v} {
+        dict set run $name [expr {([dict get $plus $name] - [dict get $minus $name]) / 2.0}]
+    }
+    dict set run offset_v [expr {([dict get $plus sum_held_v] + [dict get $minus sum_held_v]) / 2.0}]
+    dict set run gap_after_ns [expr {min([dict get $plus gap_after_ns], [dict get $minus gap_after_ns])}]
+    foreach name [pairs] {
+        dict set run $name [expr {max([dict get $plus $name], [dict get $minus $name])}]
+    }
+    return $run
+}
+
+proc ::first_look::measure {netlist params folder corner} {
     variable deck
-    variable corner
     variable paths
+    variable polarities
     set hands [hands $params]
+    set models [::onepoint::header $corner]
     set runs [dict create]
     foreach path $paths {
-        set files [dict create drive.spice [driveText $path [dict get $hands cq_ff]]]
-        set figures [figures]
-        dict set runs $path [::onepoint::simulate $deck $netlist summer.spice [file join $folder $path] \
-            $corner $figures $figures $files]
+        set both [dict create]
+        foreach {polarity sign} $polarities {
+            set files [dict create models.spice $models drive.spice [driveText $path [dict get $hands cq_ff] $sign]]
+            set figures [figures]
+            dict set both $polarity [::onepoint::simulate $deck $netlist summer.spice \
+                [file join $folder $path $polarity] "" $figures $figures $files]
+        }
+        dict set runs $path [combine [dict get $both plus] [dict get $both minus]]
     }
     return [list $hands $runs]
+}
+
+# one path read back from its run folders; each must hold the corner's own
+# models and a complete log, so that a folder left from another corner or a
+# run that stopped early is refused rather than judged
+proc ::first_look::readPath {folder corner path} {
+    variable polarities
+    set header [::onepoint::header $corner]
+    set both [dict create]
+    foreach {polarity sign} $polarities {
+        set run [file join $folder $path $polarity]
+        set models [file join $run models.spice]
+        set log [file join $run ngspice.log]
+        if {![file isfile $models] || ![file isfile $log]} {
+            error "$run holds no run"
+        }
+        if {[::onepoint::readFile $models] ne $header} {
+            error "$run was run with other models than $corner"
+        }
+        if {[catch {readRun [::onepoint::readFile $log]} message]} {
+            error "$log: $message"
+        }
+        dict set both $polarity $message
+    }
+    combine [dict get $both plus] [dict get $both minus]
 }
 
 # judging
@@ -99,6 +149,19 @@ proc ::first_look::judgeInjection {change hand} {
     variable high
     set ratio [expr {double($change) / $hand}]
     list $ratio [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]
+}
+
+proc ::first_look::bar {corner} {
+    variable nominalBar
+    variable cornerBar
+    ::onepoint::corner $corner
+    expr {$corner eq "tt" ? $nominalBar : $cornerBar}
+}
+
+# a coefficient exactly on the bar passes; the 1e-12 absorbs the rounding of the division.
+proc ::first_look::judgeIdeal {value ideal bar} {
+    set off [expr {double($value) / $ideal - 1.0}]
+    list $off [expr {abs($off) <= $bar + 1e-12 ? "pass" : "fail"}]
 }
 
 proc ::first_look::judgeOverlap {ns} {
@@ -155,11 +218,31 @@ proc ::first_look::rows {hands runs} {
     return $rows
 }
 
+# coefficients against the ideal ones
+proc ::first_look::idealRows {runs corner} {
+    variable paths
+    variable drive
+    variable ideal
+    set bar [bar $corner]
+    set rows {}
+    foreach path $paths {
+        if {![dict exists $runs $path sum_held_v]} {
+            error "no held sum on $path"
+        }
+        set coefficient [expr {[dict get $runs $path sum_held_v] / $drive}]
+        set target [dict get $ideal $path]
+        lassign [judgeIdeal $coefficient $target $bar] off outcome
+        lappend rows [dict create path $path kind ideal figure ideal hand $target value $coefficient \
+            measure $off outcome $outcome bar $bar corner $corner]
+    }
+    return $rows
+}
+
 # how far a row lies from its hand figure
 proc ::first_look::distance {row} {
     set measure [dict get $row measure]
     switch -- [dict get $row kind] {
-        coefficient {
+        coefficient - ideal {
             return [expr {abs($measure)}]
         }
         injection {
@@ -207,17 +290,38 @@ proc ::first_look::failure {row} {
         overlap {
             format "overlap %s %.1f ns on %s" [dict get $row measure] [dict get $row value] $path
         }
+        ideal {
+            format "a_%s %.4f is %+.2f %% from the ideal %g, bar %.1f %% at %s" $path [dict get $row value] \
+                [expr {[dict get $row measure] * 100}] [dict get $row hand] [expr {[dict get $row bar] * 100}] \
+                [dict get $row corner]
+        }
     }
 }
 
-proc ::first_look::closing {rows} {
+# every coefficient past the ideal bar, the furthest first
+proc ::first_look::idealFailures {rows} {
+    set failed {}
+    foreach row $rows {
+        if {[dict get $row kind] eq "ideal" && [dict get $row outcome] ne "pass"} {
+            lappend failed [list [distance $row] $row]
+        }
+    }
+    lmap item [lsort -real -decreasing -index 0 $failed] {
+        failure [lindex $item 1]
+    }
+}
+
+# kinds lists the judgements that must be present; the bench adds ideal to the three hand ones.
+proc ::first_look::closing {rows {kinds {coefficient injection overlap}}} {
     set failures {}
-    foreach kind {coefficient injection overlap} {
+    foreach kind $kinds {
         set row [worst $rows $kind]
         if {$row eq ""} {
             return "first_look: FAIL no $kind figures"
         }
-        if {[dict get $row outcome] ne "pass"} {
+        if {$kind eq "ideal"} {
+            lappend failures {*}[idealFailures $rows]
+        } elseif {[dict get $row outcome] ne "pass"} {
             lappend failures [failure $row]
         }
     }
@@ -232,7 +336,7 @@ proc ::first_look::table {rows} {
     variable low
     variable high
     set format "%-5s %-8s %9s %9s  %-16s %-13s %s"
-    set lines [list [format $format path figure hand bench compare limit result]]
+    set lines [list [format $format path figure target bench compare limit result]]
     foreach row $rows {
         set measure [dict get $row measure]
         switch -- [dict get $row kind] {
@@ -254,6 +358,12 @@ proc ::first_look::table {rows} {
                 set compare [expr {$measure eq "" ? "-" : $measure}]
                 set limit "0 ns"
             }
+            ideal {
+                set hand [format %.4f [dict get $row hand]]
+                set value [format %.4f [dict get $row value]]
+                set compare [format "%+.2f %%" [expr {$measure * 100}]]
+                set limit [format "%.1f %%" [expr {[dict get $row bar] * 100}]]
+            }
         }
         lappend lines [format $format [dict get $row path] [dict get $row figure] $hand $value \
             $compare $limit [dict get $row outcome]]
@@ -262,28 +372,51 @@ proc ::first_look::table {rows} {
 }
 
 # command line
+proc ::first_look::cornerLine {name} {
+    set corner [::onepoint::corner $name]
+    format "corner %s: %s devices, %s resistors, %s capacitors, %s V, %s C" $name [dict get $corner process] \
+        [dict get $corner res] [dict get $corner cap] [dict get $corner vdd] [dict get $corner temp]
+}
+
 proc ::first_look::main {arguments} {
     variable root
+    variable corner
     set options [::onepoint::options $arguments [dict create \
         -netlist [file join $root build spice summer.spice] \
         -params [file join $root sizing params.tcl] \
-        -dir [file join $root build first_look]]]
+        -dir [file join $root build first_look] \
+        -corner $corner \
+        -ideal no]]
     set netlist [dict get $options -netlist]
+    set name [dict get $options -corner]
+    set ideal [dict get $options -ideal]
+    set kinds {coefficient injection overlap}
 
     # an exit status of 2 means nothing was judged
     if {[catch {
+        set heading [cornerLine $name]
+        if {$ideal ni {yes no}} {
+            error "-ideal takes yes or no, not \"$ideal\""
+        }
         if {![file isfile $netlist]} {
             error "no netlist $netlist"
         }
-        lassign [measure $netlist [dict get $options -params] [dict get $options -dir]] hands runs
+        lassign [measure $netlist [dict get $options -params] [dict get $options -dir] $name] hands runs
         set rows [rows $hands $runs]
+        if {$ideal} {
+            lappend rows {*}[idealRows $runs $name]
+            set kinds {coefficient ideal injection overlap}
+        }
     } message]} {
         puts "first_look: FAIL cannot run: $message"
         exit 2
     }
 
+    puts $heading
     puts [table $rows]
-    set verdict [closing $rows]
+    puts [format "offset at the read point: %+.3f mV (in), %+.3f mV (l1), %+.3f mV (l2)" \
+        {*}[lmap path $::first_look::paths {expr {[dict get $runs $path offset_v] * 1e3}}]]
+    set verdict [closing $rows $kinds]
     puts $verdict
     exit [expr {$verdict ne "first_look: PASS"}]
 }

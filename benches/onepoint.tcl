@@ -1,6 +1,16 @@
 namespace eval ::onepoint {
     variable low 0.8
     variable high 1.25
+    variable corners {
+        tt              {process tt res nom  cap nom  vdd 3.3 temp 27}
+        ss_high_3v0_m40 {process ss res high cap high vdd 3.0 temp -40}
+        ss_high_3v0_125 {process ss res high cap high vdd 3.0 temp 125}
+        ff_low_3v6_m40  {process ff res low  cap low  vdd 3.6 temp -40}
+        ff_low_3v6_125  {process ff res low  cap low  vdd 3.6 temp 125}
+        sf_3v0_125      {process sf res nom  cap nom  vdd 3.0 temp 125}
+        fs_3v6_m40      {process fs res nom  cap nom  vdd 3.6 temp -40}
+        ss_low_3v0_m40  {process ss res low  cap low  vdd 3.0 temp -40}
+    }
 }
 
 proc ::onepoint::readFile {path} {
@@ -99,17 +109,74 @@ proc ::onepoint::readLog {log figures {signed {}}} {
     return $measured
 }
 
-# run a deck
-# the deck includes models.spice and the netlist under includeName, both laid in the run folder,
-# and any further includes that files holds as name and text.
-proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}} {files {}}} {
+# named corners
+proc ::onepoint::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner \"$name\", the corners are [join [dict keys $corners] {, }]"
+    }
+    dict get $corners $name
+}
+
+# the model sections of a named corner are included one by one, as the sign-off writes them,
+# because sky130.lib.spice has no section that pairs ss or ff with high or low resistors and capacitors.
+proc ::onepoint::header {name} {
     global env
+    set corner [corner $name]
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "no model library at $library"
+    set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    set rescap [string map {nom typical} "res_${res}__cap_$cap"]
+
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice]
+    foreach models {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$models.spice
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/$rescap.spice rescap/${rescap}__lin.spice
+
+    set text ""
+    foreach param {MC_MM_SWITCH MC_PR_SWITCH} {
+        append text ".param $param=0\n"
+    }
+    foreach param {corner_factor process_mc_factor mismatch_factor} {
+        append text ".param $param=1\n"
+    }
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file isfile $path]} {
+            error "no model file $path for the corner $name"
+        }
+        append text ".include \"$path\"\n"
+    }
+    append text ".option seed=1 klu\n.temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
+    return $text
+}
+
+# run a deck
+# the deck includes models.spice and the netlist under includeName, both laid in the run folder,
+# and any further includes that files holds as name and text. models.spice takes the library
+# section corner, or with an empty corner it must come from files.
+proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}} {files {}}} {
+    global env
+    if {$corner eq ""} {
+        if {![dict exists $files models.spice]} {
+            error "no corner and no models.spice for the run"
+        }
+    } else {
+        if {![info exists env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        if {![file isfile $library]} {
+            error "no model library at $library"
+        }
+        dict set files models.spice ".lib \"$library\" $corner\n"
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
@@ -119,7 +186,6 @@ proc ::onepoint::simulate {deck netlist includeName folder corner figures {signe
     set log [file join $folder ngspice.log]
     file delete $log
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    writeFile [file join $folder models.spice] ".lib \"$library\" $corner\n"
     file copy -force $netlist [file join $folder $includeName]
     file copy -force $deck [file join $folder deck.spice]
     dict for {name text} $files {
@@ -211,19 +277,23 @@ proc ::onepoint::table {rows} {
 }
 
 # command line
-proc ::onepoint::usage {} {
-    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-dir RUNDIR?"
+proc ::onepoint::usage {{options {-netlist -params -dir}}} {
+    set words {-netlist FILE -params FILE -dir RUNDIR -corner NAME -corners NAMES -ideal yes|no}
+    set text [lmap option $options {
+        string cat ? $option " " [expr {[dict exists $words $option] ? [dict get $words $option] : "VALUE"}] ?
+    }]
+    puts stderr "usage: tclsh $::argv0 [join $text]"
     exit 2
 }
 
 proc ::onepoint::options {arguments defaults} {
     if {[llength $arguments] % 2} {
-        usage
+        usage [dict keys $defaults]
     }
     set options $defaults
     foreach {option value} $arguments {
         if {![dict exists $options $option]} {
-            usage
+            usage [dict keys $defaults]
         }
         dict set options $option $value
     }

@@ -169,8 +169,161 @@ test first_look-6.4 {a log cut short before the last overlap is refused} -body {
 } -returnCodes error -result {ngspice printed no overlap_ph1d_off_ph2d_off_ns}
 
 test first_look-6.5 {an unknown option is refused} -body {
-    dict get [bench -corner ss] status
-} -result 2
+    set run [bench -temperature 27]
+    list [dict get $run status] [string match {usage:* ?-corner NAME? ?-ideal yes|no?} [dict get $run closing]]
+} -result {2 1}
+
+test first_look-6.6 {an unknown corner fails before any simulation} -body {
+    set folder [runFolder unknown_corner]
+    file delete -force $folder
+    set run [bench -netlist [cases stub.spice] -params [cases params.tcl] -dir $folder -corner ss]
+    list [dict get $run status] [dict get $run closing] [file exists $folder]
+} -result {2 {first_look: FAIL cannot run: unknown corner "ss", the corners are tt, ss_high_3v0_m40, ss_high_3v0_125, ff_low_3v6_m40, ff_low_3v6_125, sf_3v0_125, fs_3v6_m40, ss_low_3v0_m40} 0}
+
+test first_look-6.7 {ideal rows of an unknown corner are refused} -body {
+    ::first_look::idealRows [madeRuns] nokit
+} -returnCodes error -match glob -result {unknown corner "nokit", *}
+
+test first_look-6.8 {ideal rows without a held sum on a path are refused} -body {
+    ::first_look::idealRows [dict remove [madeRuns] l1] tt
+} -returnCodes error -result {no held sum on l1}
+
+test first_look-6.9 {the bench cannot close without its ideal rows} -body {
+    ::first_look::closing [::first_look::rows $::hands [madeRuns]] {coefficient ideal injection overlap}
+} -result {first_look: FAIL no ideal figures}
+
+# ideal coefficients
+# the made-up hand figures equal the ideal ones, and stay apart from the hands that first_look-5.1 sets
+set idealHands {
+    in {coefficient 1.0 injection 0.05}
+    l1 {coefficient 0.25 injection 0.05}
+    l2 {coefficient 0.25 injection 0.12}
+    cq_ff 50.0
+}
+
+proc idealVerdict {corner args} {
+    set runs [madeRuns {*}$args]
+    set rows [concat [::first_look::rows $::idealHands $runs] [::first_look::idealRows $runs $corner]]
+    ::first_look::closing $rows {coefficient ideal injection overlap}
+}
+
+proc idealOutcomes {corner args} {
+    lmap row [::first_look::idealRows [madeRuns {*}$args] $corner] {dict get $row outcome}
+}
+
+test first_look-9.1 {at tt a coefficient 0.499 % from the ideal passes, high and low} -body {
+    list [idealOutcomes tt in [madeRun 1.00499 0.05] l2 [madeRun 0.2487525 0.12]] \
+        [idealVerdict tt in [madeRun 1.00499 0.05] l2 [madeRun 0.2487525 0.12]]
+} -result {{pass pass pass} {first_look: PASS}}
+
+test first_look-9.2 {at tt a coefficient 0.501 % above the ideal fails} -body {
+    list [idealOutcomes tt in [madeRun 1.00501 0.05]] [idealVerdict tt in [madeRun 1.00501 0.05]]
+} -result {{fail pass pass} {first_look: FAIL a_in 1.0050 is +0.50 % from the ideal 1, bar 0.5 % at tt}}
+
+test first_look-9.3 {at tt a coefficient 0.501 % below the ideal fails} -body {
+    idealVerdict tt l2 [madeRun 0.2487475 0.12]
+} -result {first_look: FAIL a_l2 0.2487 is -0.50 % from the ideal 0.25, bar 0.5 % at tt}
+
+test first_look-9.4 {at ss_high_3v0_m40 a coefficient 1.99 % from the ideal passes, high and low} -body {
+    list [idealOutcomes ss_high_3v0_m40 in [madeRun 1.0199 0.05] l1 [madeRun 0.245025 0.05]] \
+        [idealVerdict ss_high_3v0_m40 in [madeRun 1.0199 0.05] l1 [madeRun 0.245025 0.05]]
+} -result {{pass pass pass} {first_look: PASS}}
+
+test first_look-9.5 {at ss_high_3v0_m40 a coefficient 2.01 % above the ideal fails} -body {
+    idealVerdict ss_high_3v0_m40 l1 [madeRun 0.255025 0.05]
+} -result {first_look: FAIL a_l1 0.2550 is +2.01 % from the ideal 0.25, bar 2.0 % at ss_high_3v0_m40}
+
+test first_look-9.6 {at ss_high_3v0_m40 a coefficient 2.01 % below the ideal fails} -body {
+    idealVerdict ss_high_3v0_m40 in [madeRun 0.9799 0.05]
+} -result {first_look: FAIL a_in 0.9799 is -2.01 % from the ideal 1, bar 2.0 % at ss_high_3v0_m40}
+
+test first_look-9.7 {every other corner takes the 2 % bar} -body {
+    lmap corner [dict keys $::onepoint::corners] {::first_look::bar $corner}
+} -result {0.005 0.02 0.02 0.02 0.02 0.02 0.02 0.02}
+
+test first_look-9.8 {failing coefficients are named the furthest first in either order of the rows} -body {
+    set runs [madeRuns in [madeRun 1.008 0.05] l1 [madeRun 0.247 0.05] l2 [madeRun 0.2525 0.12]]
+    set rows [::first_look::idealRows $runs tt]
+    list [dict get [::first_look::worst $rows ideal] path] [dict get [::first_look::worst [lreverse $rows] ideal] path] \
+        [::first_look::idealFailures $rows] [expr {[::first_look::idealFailures [lreverse $rows]] eq [::first_look::idealFailures $rows]}]
+} -result {l1 l1 {{a_l1 0.2470 is -1.20 % from the ideal 0.25, bar 0.5 % at tt} {a_l2 0.2525 is +1.00 % from the ideal 0.25, bar 0.5 % at tt} {a_in 1.0080 is +0.80 % from the ideal 1, bar 0.5 % at tt}} 1}
+
+test first_look-9.9 {the worst of two unequal misses comes first whichever path holds it} -body {
+    set first [::first_look::idealFailures [::first_look::idealRows [madeRuns in [madeRun 1.03 0.05] l2 [madeRun 0.25625 0.12]] sf_3v0_125]]
+    set second [::first_look::idealFailures [::first_look::idealRows [madeRuns in [madeRun 1.025 0.05] l2 [madeRun 0.2575 0.12]] sf_3v0_125]]
+    list [lmap failure $first {lindex $failure 0}] [lmap failure $second {lindex $failure 0}]
+} -result {{a_in a_l2} {a_l2 a_in}}
+
+test first_look-9.12 {a coefficient exactly on the bar passes} -body {
+    list [idealOutcomes tt in [madeRun 1.005 0.05] l1 [madeRun 0.24875 0.05]] \
+        [idealOutcomes ff_low_3v6_m40 in [madeRun 0.98 0.05] l2 [madeRun 0.255 0.12]]
+} -result {{pass pass pass} {pass pass pass}}
+
+test first_look-9.10 {a miss of the hand window and of the ideal bar are both named} -body {
+    idealVerdict tt in [madeRun 1.04 0.05]
+} -result {first_look: FAIL a_in 1.0400 is +4.00 % from 1.0000, limit 3 %, a_in 1.0400 is +4.00 % from the ideal 1, bar 0.5 % at tt}
+
+test first_look-9.11 {the table shows the ideal rows with their bar} -body {
+    set runs [madeRuns in [madeRun 1.01 0.05]]
+    set lines [split [::first_look::table [::first_look::idealRows $runs fs_3v6_m40]] \n]
+    lrange $lines 1 end
+} -result {{in    ideal       1.0000    1.0100  +1.00 %          2.0 %         pass} {l1    ideal       0.2500    0.2500  +0.00 %          2.0 %         pass} {l2    ideal       0.2500    0.2500  +0.00 %          2.0 %         pass}}
+
+# corner models
+testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A libs.tech combined]]}]
+
+proc includes {text} {
+    lmap {-> name} [regexp -all -inline -line {^\.include ".*/combined/(.*)"$} $text] {set name}
+}
+
+test first_look-10.1 {tt includes the typical sections and sets 3.3 V and 27 C} -constraints kit -body {
+    set text [::onepoint::header tt]
+    list [includes $text] [lrange [split [string trim $text] \n] end-2 end]
+} -result {{continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice} {{.option seed=1 klu} {.temp 27} {.param vdd=3.3}}}
+
+test first_look-10.2 {ss_low_3v0_m40 pairs ss devices with low resistors and capacitors} -constraints kit -body {
+    set text [::onepoint::header ss_low_3v0_m40]
+    list [lindex [includes $text] 0] [lindex [includes $text] 1] [lindex [includes $text] 2] [lrange [includes $text] end-3 end] \
+        [lrange [split [string trim $text] \n] end-1 end]
+} -result {continuous/parameters_fet_ss.spice continuous/parameters_res_low.spice continuous/parameters_cap_low.spice {corners/ss.spice corners/ss/specialized_cells.spice rescap/res_low__cap_low.spice rescap/res_low__cap_low__lin.spice} {{.temp -40} {.param vdd=3.0}}}
+
+test first_look-10.3 {ff_low_3v6_125 and ss_high_3v0_125 take their own sections, supply and temperature} -constraints kit -body {
+    lmap corner {ff_low_3v6_125 ss_high_3v0_125 sf_3v0_125 fs_3v6_m40} {
+        set text [::onepoint::header $corner]
+        list [lindex [includes $text] 0] [lindex [includes $text] end] [lrange [split [string trim $text] \n] end-1 end]
+    }
+} -result {{continuous/parameters_fet_ff.spice rescap/res_low__cap_low__lin.spice {{.temp 125} {.param vdd=3.6}}} {continuous/parameters_fet_ss.spice rescap/res_high__cap_high__lin.spice {{.temp 125} {.param vdd=3.0}}} {continuous/parameters_fet_sf.spice rescap/res_typical__cap_typical__lin.spice {{.temp 125} {.param vdd=3.0}}} {continuous/parameters_fet_fs.spice rescap/res_typical__cap_typical__lin.spice {{.temp -40} {.param vdd=3.6}}}}
+
+test first_look-10.4 {a kit without the corner's sections is refused} -body {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) [file join $::runsDirectory nokit]
+    set status [catch {::onepoint::header tt} message]
+    if {$saved eq ""} {
+        unset ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $saved
+    }
+    list $status $message
+} -match glob -result {1 {no model file */nokit/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice for the corner tt}}
+
+test first_look-10.5 {a run without a corner needs its models from the caller} -body {
+    ::onepoint::simulate [cases stub.spice] [cases stub.spice] summer.spice [runFolder no_models] "" {}
+} -returnCodes error -result {no corner and no models.spice for the run}
+
+# overlap resolution
+# the case summer drives its gate nodes with ideal pulses that overlap by 0.5 ns a cycle, so three
+# cycles read 1.5 ns at the 0.1 ns grid although the run steps at 1 ns.
+test first_look-11.1 {an overlap of 0.5 ns a cycle is read to 0.1 ns with the 1 ns step} -constraints simulator -body {
+    lassign [::first_look::measure [cases gates.spice] [cases params.tcl] [runFolder gates] tt] hands runs
+    set run [dict get $runs in]
+    set others 0.0
+    foreach name [::first_look::pairs] {
+        if {$name ne "overlap_ph1_on_ph2_on_ns"} {
+            set others [expr {$others + [dict get $run $name]}]
+        }
+    }
+    list [format %.1f [dict get $run overlap_ph1_on_ph2_on_ns]] $others
+} -result {1.5 0.0}
 
 # real run
 # the schematic's figures move with the sizing, so this run asks only for a verdict on every row.
@@ -219,5 +372,36 @@ test first_look-8.2 {the ph1d change of the extracted summer lies within a facto
 test first_look-8.3 {no gate phases of the extracted summer overlap} -constraints {simulator summerExtracted} -body {
     rowsOf [extractedRun] overlap
 } -result {in pass l1 pass l2 pass}
+
+# both polarities
+proc polarityRun {held after gap {overlaps {}}} {
+    set run [dict create sum_held_v $held sum_after_v $after gap_after_ns $gap]
+    foreach name [::first_look::pairs] {
+        dict set run $name 0.0
+    }
+    return [dict merge $run $overlaps]
+}
+
+test first_look-12.1 {the two polarities give the path reading and the offset} -body {
+    set run [::first_look::combine [polarityRun 0.5004 0.5204 9.4] [polarityRun -0.4996 -0.5196 9.4]]
+    list [format %.4f [dict get $run sum_held_v]] [format %.4f [dict get $run sum_after_v]] \
+        [format %.2e [dict get $run offset_v]]
+} -result {0.5000 0.5200 4.00e-04}
+
+test first_look-12.2 {the longer overlap and the shorter gap of the two polarities are kept, in both orders} -body {
+    set first [polarityRun 0.5 0.52 9.4 {overlap_ph1_on_ph2_on_ns 0.3}]
+    set second [polarityRun -0.5 -0.52 8.1 {overlap_ph1_on_ph2_on_ns 0.7}]
+    set one [::first_look::combine $first $second]
+    set two [::first_look::combine $second $first]
+    list [dict get $one overlap_ph1_on_ph2_on_ns] [dict get $one gap_after_ns] \
+        [dict get $two overlap_ph1_on_ph2_on_ns] [dict get $two gap_after_ns]
+} -result {0.7 8.1 0.7 8.1}
+
+test first_look-12.3 {a value of -ideal other than yes or no fails before any simulation} -body {
+    set folder [runFolder ideal_maybe]
+    file delete -force $folder
+    set run [bench -netlist [cases stub.spice] -params [cases params.tcl] -dir $folder -ideal maybe]
+    list [dict get $run status] [dict get $run closing] [file exists $folder]
+} -result {2 {first_look: FAIL cannot run: -ideal takes yes or no, not "maybe"} 0}
 
 cleanupTests
