@@ -1,0 +1,643 @@
+namespace eval ::cap_table {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable islands {p {t1p t2p sump} n {t1n t2n sumn}}
+    variable shown {t1p t2p sump t1n t2n sumn b3p b3n}
+    variable summingGates {ph1d_on ph1d_off}
+    variable mimModel sky130_fd_pr__cap_mim_m3_1
+    variable fetModels {sky130_fd_pr__nfet_g5v0d10v5 nfet sky130_fd_pr__pfet_g5v0d10v5 pfet}
+    variable condition tt,3.3,27
+    variable mimCorner nom
+    variable paths {in l1 l2}
+    variable window 0.005
+}
+
+source [file join $::cap_table::here onepoint.tcl]
+source [file join $::cap_table::here first_look.tcl]
+source [file join $::cap_table::root sizing sizing.tcl]
+
+# statements of a netlist
+# a statement is its first line and the "+" lines that continue it, kept with the number of its first line.
+proc ::cap_table::statements {text} {
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[llength $statements] && [regexp {^\s*\+} $line]} {
+            lset statements end 1 "[lindex $statements end 1] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend statements [list $number $line]
+        }
+    }
+    return $statements
+}
+
+proc ::cap_table::words {line} {
+    regsub -all {\s*=\s*} $line = line
+    regexp -all -inline {\S+} $line
+}
+
+proc ::cap_table::baseNet {node} {
+    regsub {__.*$} [string tolower $node] {} base
+    return $base
+}
+
+# values
+# a value is a plain number or a number with a SPICE scale letter, in farads.
+proc ::cap_table::farads {word} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set word [string tolower $word]
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum])[a-z]*$} $word -> number unit]
+            && [::onepoint::isNumber $number]} {
+        set value [expr {$number * [dict get $scales $unit]}]
+    } else {
+        set value $word
+    }
+    if {![::onepoint::isPositive $value]} {
+        error "value \"$word\" is not a positive finite number"
+    }
+    return $value
+}
+
+proc ::cap_table::parameters {words} {
+    set values [dict create]
+    foreach word $words {
+        if {![regexp {^([^=]+)=(.*)$} $word -> key value]} {
+            error "\"$word\" is not a parameter"
+        }
+        dict set values [string tolower $key] $value
+    }
+    return $values
+}
+
+proc ::cap_table::positiveParameter {values key} {
+    if {![dict exists $values $key]} {
+        error "no $key="
+    }
+    set value [dict get $values $key]
+    if {![::onepoint::isPositive $value]} {
+        error "$key=$value is not a positive finite number"
+    }
+    return $value
+}
+
+# one element of the summer
+# returns {wire a b farads}, {mim top bottom w l}, {fet kind d g s b w} or {}
+proc ::cap_table::element {words} {
+    variable mimModel
+    variable fetModels
+    set name [lindex $words 0]
+    switch -glob -- [string tolower $name] {
+        c* {
+            if {[llength $words] != 4} {
+                error "a capacitor takes two nodes and a value"
+            }
+            lassign $words name a b value
+            return [list wire [baseNet $a] [baseNet $b] [farads $value]]
+        }
+        r* {
+            if {[llength $words] != 4} {
+                error "a resistor takes two nodes and a value"
+            }
+            lassign $words name a b
+            if {[baseNet $a] ne [baseNet $b]} {
+                error "a resistor joins [baseNet $a] and [baseNet $b]"
+            }
+            return {}
+        }
+        x* {
+            set first [lsearch -glob $words *=*]
+            if {$first < 0} {
+                set first [llength $words]
+            }
+            set model [string tolower [lindex $words [expr {$first - 1}]]]
+            set nodes [lmap node [lrange $words 1 [expr {$first - 2}]] {baseNet $node}]
+            set values [parameters [lrange $words $first end]]
+            if {$model eq $mimModel} {
+                if {[llength $nodes] != 2} {
+                    error "a MiM takes two nodes"
+                }
+                return [list mim {*}$nodes [positiveParameter $values w] [positiveParameter $values l]]
+            }
+            if {[dict exists $fetModels $model]} {
+                if {[llength $nodes] != 4} {
+                    error "a transistor takes four nodes"
+                }
+                return [list fet [dict get $fetModels $model] {*}$nodes [positiveParameter $values w]]
+            }
+            error "unknown model \"$model\""
+        }
+        default {
+            error "not a capacitor, resistor or known device"
+        }
+    }
+}
+
+# the summer's elements
+proc ::cap_table::parse {text} {
+    variable islands
+    set elements {}
+    set headers 0
+    set inside 0
+    set nets [dict create]
+    foreach statement [statements $text] {
+        lassign $statement number line
+        set words [words $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            if {[string equal -nocase [lindex $words 1] summer]} {
+                incr headers
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[catch {element $words} found]} {
+            error "line $number \"[string trim $line]\": $found"
+        }
+        if {$found eq ""} {
+            continue
+        }
+        switch -- [lindex $found 0] {
+            wire - mim {
+                set ends [lrange $found 1 2]
+            }
+            fet {
+                set ends [lrange $found 2 5]
+            }
+        }
+        foreach net $ends {
+            dict set nets $net 1
+        }
+        lappend elements $found
+    }
+
+    if {$headers == 0} {
+        error "no .subckt summer"
+    }
+    if {$headers > 1} {
+        error "summer is defined $headers times"
+    }
+    set missing {}
+    foreach net [concat {*}[dict values $islands]] {
+        if {![dict exists $nets $net]} {
+            lappend missing $net
+        }
+    }
+    if {[llength $missing]} {
+        error "no island net [join $missing {, }]"
+    }
+    return $elements
+}
+
+proc ::cap_table::islandOf {net} {
+    variable islands
+    dict for {half nets} $islands {
+        if {$net in $nets} {
+            return $half
+        }
+    }
+    return ""
+}
+
+# the channel of a summing switch is listed under its terminal that comes first in the island
+proc ::cap_table::byIsland {island a b} {
+    expr {[lsearch $island $a] - [lsearch $island $b]}
+}
+
+# device rows of a net: terms on in both phases, then terms in ph2, then channels
+proc ::cap_table::byDevice {keys} {
+    set order {term,1 term,2 channel,1}
+    set decorated [lmap key $keys {
+        lassign $key net type part phases
+        list [lsearch $order $part,[lindex $phases 0]] $type $key
+    }]
+    lmap entry [lsort $decorated] {lindex $entry 2}
+}
+
+# capacitors from the elements
+# each capacitor is {a b ff phases source note}, with b "fixed" for a device capacitance to a node
+# that does not move. a summing switch puts its channel on the island in ph1 and its two terminals
+# in ph2, as ::sizing::island takes it.
+proc ::cap_table::capacitors {elements devices cqFf} {
+    variable islands
+    variable condition
+    variable mimCorner
+    variable summingGates
+    set capacitors {}
+    set fets [dict create]
+    foreach element $elements {
+        switch -- [lindex $element 0] {
+            wire {
+                lassign $element kind a b value
+                lappend capacitors [list $a $b [expr {$value * 1e15}] {1 2} wiring ""]
+            }
+            mim {
+                lassign $element kind top bottom width length
+                set value [::sizing::mimCap $devices $mimCorner $width $length]
+                lappend capacitors [list $top $bottom $value {1 2} mim [format "w %.2f l %.2f" $width $length]]
+            }
+            fet {
+                lassign $element kind type drain gate source bulk width
+                set halves [lmap net [list $drain $source] {islandOf $net}]
+                set summing [expr {$gate in $summingGates && [lindex $halves 0] ne ""
+                    && [lindex $halves 0] eq [lindex $halves 1]}]
+                if {$summing} {
+                    set island [dict get $islands [lindex $halves 0]]
+                    set first [lindex [lsort -command [list ::cap_table::byIsland $island] [list $drain $source]] 0]
+                    dict lappend fets [list $drain $type term {2}] $width
+                    dict lappend fets [list $source $type term {2}] $width
+                    dict lappend fets [list $first $type channel {1}] $width
+                    continue
+                }
+                foreach net [list $drain $source] half $halves {
+                    if {$half ne ""} {
+                        dict lappend fets [list $net $type term {1 2}] $width
+                    }
+                }
+            }
+        }
+    }
+
+    foreach key [byDevice [dict keys $fets]] {
+        set widths [dict get $fets $key]
+        lassign $key net type part phases
+        set perUm [dict get $devices $type,$condition,c${part}_ff_um]
+        set width [::tcl::mathop::+ {*}$widths]
+        lappend capacitors [list $net fixed [expr {$perUm * $width}] $phases "$type $part" \
+            [format "W %.2f um x %g fF/um" $width $perUm]]
+    }
+
+    foreach net {sump sumn} {
+        lappend capacitors [list $net vss $cqFf {1 2} quantizer "param cq_ff"]
+    }
+    return $capacitors
+}
+
+# unit-input voltages relative to vcm
+proc ::cap_table::voltages {phase path} {
+    set inputs [dict create \
+        in {inp 0.5 inn -0.5} \
+        l1 {l1p 0.5 l1n -0.5} \
+        l2 {l2p 0.5 l2n -0.5}]
+    set sampled [dict create \
+        in {t1p 0.5 t1n -0.5 b1p -0.5 b1n 0.5} \
+        l1 {t2p 0.5 t2n -0.5 b2p -0.5 b2n 0.5} \
+        l2 {}]
+    set voltages [dict get $inputs $path]
+    if {$phase == 2} {
+        return [dict merge $voltages [dict get $sampled $path]]
+    }
+    if {$path eq "l2"} {
+        dict set voltages b3p 0.5
+        dict set voltages b3n -0.5
+    }
+    return $voltages
+}
+
+proc ::cap_table::voltage {voltages net} {
+    if {[dict exists $voltages $net]} {
+        return [dict get $voltages $net]
+    }
+    return 0.0
+}
+
+# the two islands in ph1
+# matrix holds the ph1 capacitance of each island to everything outside it, and the part of it
+# that runs to the other island.
+proc ::cap_table::matrix {capacitors} {
+    set totals [dict create p 0.0 n 0.0]
+    set between 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value phases
+        if {1 ni $phases} {
+            continue
+        }
+        set first [islandOf $a]
+        set second [islandOf $b]
+        if {$first eq $second} {
+            continue
+        }
+        foreach half [list $first $second] {
+            if {$half ne ""} {
+                dict set totals $half [expr {[dict get $totals $half] + $value}]
+            }
+        }
+        if {$first ne "" && $second ne ""} {
+            set between [expr {$between + $value}]
+        }
+    }
+    dict create p [dict get $totals p] n [dict get $totals n] between $between
+}
+
+# right-hand side of each island's balance: its charge at the end of ph2, plus the ph1 charge drawn
+# by nodes outside both islands
+proc ::cap_table::charges {capacitors path} {
+    set before [voltages 2 $path]
+    set after [voltages 1 $path]
+    set charges [dict create p 0.0 n 0.0]
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value phases
+        foreach {x y} [list $a $b $b $a] {
+            set half [islandOf $x]
+            set other [islandOf $y]
+            if {$half eq "" || $half eq $other} {
+                continue
+            }
+            set charge 0.0
+            if {2 in $phases} {
+                set charge [expr {$value * ([voltage $before $x] - [voltage $before $y])}]
+            }
+            if {1 in $phases && $other eq ""} {
+                set charge [expr {$charge + $value * [voltage $after $y]}]
+            }
+            dict set charges $half [expr {[dict get $charges $half] + $charge}]
+        }
+    }
+    return $charges
+}
+
+proc ::cap_table::solve {matrix charges} {
+    set pp [dict get $matrix p]
+    set nn [dict get $matrix n]
+    set pn [expr {-[dict get $matrix between]}]
+    set determinant [expr {$pp * $nn - $pn * $pn}]
+    if {!($determinant > 0)} {
+        error "the islands hold no charge (determinant $determinant)"
+    }
+    set qp [dict get $charges p]
+    set qn [dict get $charges n]
+    set sp [expr {($qp * $nn - $pn * $qn) / $determinant}]
+    set sn [expr {($pp * $qn - $pn * $qp) / $determinant}]
+    list $sp $sn
+}
+
+proc ::cap_table::coefficients {capacitors} {
+    variable paths
+    set matrix [matrix $capacitors]
+    set coefficients [dict create]
+    foreach path $paths {
+        lassign [solve $matrix [charges $capacitors $path]] sp sn
+        dict set coefficients $path [expr {$sp - $sn}]
+    }
+    return $coefficients
+}
+
+# table
+proc ::cap_table::phaseText {phases} {
+    expr {[llength $phases] == 2 ? "both" : "ph[lindex $phases 0]"}
+}
+
+proc ::cap_table::rows {capacitors} {
+    variable shown
+    set rows {}
+    foreach net $shown {
+        set sums [dict create]
+        set notes [dict create]
+        foreach capacitor $capacitors {
+            lassign $capacitor a b value phases source note
+            if {$source ni {wiring mim}} {
+                continue
+            }
+            foreach {x y} [list $a $b $b $a] {
+                if {$x eq $net && $y ne $net} {
+                    set key [list $y $source]
+                    if {![dict exists $sums $key]} {
+                        dict set sums $key 0.0
+                    }
+                    dict set sums $key [expr {[dict get $sums $key] + $value}]
+                    dict lappend notes $key $note
+                }
+            }
+        }
+        foreach key [lsort -index 0 [dict keys $sums]] {
+            lassign $key other source
+            set note ""
+            set origin extracted
+            if {$source eq "mim"} {
+                set sizes [dict get $notes $key]
+                if {[llength [lsort -unique $sizes]] == 1} {
+                    set note "[llength $sizes] x [lindex $sizes 0]"
+                } else {
+                    set note "[llength $sizes] units"
+                }
+                set origin "extracted w, l, mim figures"
+            }
+            lappend rows [list $net $other $source [dict get $sums $key] both $origin $note]
+        }
+        foreach capacitor $capacitors {
+            lassign $capacitor a b value phases source note
+            if {$a eq $net && $source ni {wiring mim}} {
+                lappend rows [list $net $b $source $value [phaseText $phases] hand $note]
+            }
+        }
+    }
+    return $rows
+}
+
+proc ::cap_table::table {rows} {
+    set format "%-5s %-9s %-14s %10s  %-5s  %-28s %s"
+    set lines [list [format $format net to part fF phase source note]]
+    foreach row $rows {
+        lassign $row net other source value phase origin note
+        lappend lines [format $format $net $other $source [format %.3f $value] $phase $origin $note]
+    }
+    return [join $lines \n]
+}
+
+proc ::cap_table::summary {capacitors coefficients} {
+    set matrix [matrix $capacitors]
+    set lines {}
+    foreach half {p n} {
+        lappend lines [format "island %s in ph1: %.2f fF, of which %.2f fF to the other island" \
+            $half [dict get $matrix $half] [dict get $matrix between]]
+    }
+    dict for {path value} $coefficients {
+        lappend lines [format "a_%s = %.5f" $path $value]
+    }
+    return [join $lines \n]
+}
+
+# comparison with the first look
+proc ::cap_table::firstLook {netlist params folder} {
+    variable paths
+
+    # the first look takes its corner as a fourth argument once it runs corners, and tt is read here
+    set arguments [list $netlist $params $folder]
+    if {[llength [info args ::first_look::measure]] > 3} {
+        lappend arguments tt
+    }
+    lassign [::first_look::measure {*}$arguments] hands runs
+    set values [dict create]
+    foreach row [::first_look::rows $hands $runs] {
+        if {[dict get $row kind] eq "coefficient"} {
+            dict set values [dict get $row path] [dict get $row value]
+        }
+    }
+    foreach path $paths {
+        if {![dict exists $values $path]} {
+            error "the first look read no a_$path"
+        }
+    }
+    return $values
+}
+
+proc ::cap_table::compare {table firstLook} {
+    variable paths
+    variable window
+    set rows {}
+    foreach path $paths {
+        set value [dict get $table $path]
+        set read [dict get $firstLook $path]
+        if {![::onepoint::isPositive $value] || ![::onepoint::isPositive $read]} {
+            lappend rows [dict create path $path table $value read $read off "" outcome fail]
+            continue
+        }
+        set off [expr {double($value) / $read - 1.0}]
+        lappend rows [dict create path $path table $value read $read off $off \
+            outcome [expr {abs($off) <= $window ? "pass" : "fail"}]]
+    }
+    return $rows
+}
+
+proc ::cap_table::distance {row} {
+    set off [dict get $row off]
+    expr {$off eq "" ? Inf : abs($off)}
+}
+
+proc ::cap_table::worst {rows} {
+    set found {}
+    foreach row $rows {
+        if {$found eq "" || [distance $row] > [distance $found]} {
+            set found $row
+        }
+    }
+    return $found
+}
+
+proc ::cap_table::compareTable {rows} {
+    variable window
+    set format "%-4s %-5s %10s %11s %9s %7s  %s"
+    set lines [list [format $format path figure table "first look" deviation limit result]]
+    foreach row $rows {
+        set off [dict get $row off]
+        lappend lines [format $format [dict get $row path] a_[dict get $row path] \
+            [format %.5f [dict get $row table]] [format %.5f [dict get $row read]] \
+            [expr {$off eq "" ? "-" : [format "%+.3f %%" [expr {$off * 100}]]}] \
+            [format "%.1f %%" [expr {$window * 100}]] [dict get $row outcome]]
+    }
+    return [join $lines \n]
+}
+
+proc ::cap_table::closing {rows} {
+    variable window
+    set row [worst $rows]
+    if {$row eq ""} {
+        return "cap_table: no coefficients compared, FAIL"
+    }
+    set verdict PASS
+    foreach other $rows {
+        if {[dict get $other outcome] ne "pass"} {
+            set verdict FAIL
+        }
+    }
+    set path [dict get $row path]
+    set off [dict get $row off]
+    if {$off eq ""} {
+        set how "not a positive coefficient"
+    } else {
+        set how [format "%+.3f %%, limit %.1f %%" [expr {$off * 100}] [expr {$window * 100}]]
+    }
+    format "cap_table: worst path %s, a_%s %.5f from the table and %.5f from the first look, %s, %s" \
+        $path $path [dict get $row table] [dict get $row read] $how $verdict
+}
+
+# whole run
+proc ::cap_table::build {netlist params devices} {
+    variable condition
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set cq [dict get [::onepoint::params $params cq_ff] cq_ff]
+    set devices [::sizing::readDevices $devices]
+    foreach type {nfet pfet} {
+        foreach part {term channel} {
+            if {![dict exists $devices $type,$condition,c${part}_ff_um]} {
+                error "no device($type,$condition,c${part}_ff_um)"
+            }
+        }
+    }
+    if {[catch {parse [::onepoint::readFile $netlist]} message]} {
+        error "$netlist: $message"
+    }
+    return [capacitors $message $devices $cq]
+}
+
+proc ::cap_table::usage {} {
+    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-devices FILE? ?-dir RUNDIR? ?-first-look yes|no?"
+    exit 2
+}
+
+proc ::cap_table::main {arguments} {
+    variable root
+    set options [dict create \
+        -netlist [file join $root build extracted summer.spice] \
+        -params [file join $root sizing params.tcl] \
+        -devices [file join $root sizing devices.tcl] \
+        -dir [file join $root build cap_table] \
+        -first-look yes]
+    if {[llength $arguments] % 2} {
+        usage
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            usage
+        }
+        dict set options $option $value
+    }
+    set compare [dict get $options -first-look]
+    if {$compare ni {yes no}} {
+        usage
+    }
+
+    # an exit status of 2 means nothing was judged
+    if {[catch {
+        set capacitors [build [dict get $options -netlist] [dict get $options -params] [dict get $options -devices]]
+        set coefficients [coefficients $capacitors]
+    } message]} {
+        puts "cap_table: FAIL cannot run: $message"
+        exit 2
+    }
+    puts [table [rows $capacitors]]
+    puts [summary $capacitors $coefficients]
+    if {$compare eq "no"} {
+        puts "cap_table: table only, first look not run"
+        exit 0
+    }
+
+    if {[catch {
+        firstLook [dict get $options -netlist] [dict get $options -params] \
+            [file join [dict get $options -dir] first_look]
+    } read]} {
+        puts "cap_table: FAIL cannot run the first look: $read"
+        exit 2
+    }
+    set rows [compare $coefficients $read]
+    puts [compareTable $rows]
+    set verdict [closing $rows]
+    puts $verdict
+    exit [expr {[string match *PASS $verdict] ? 0 : 1}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::cap_table::main $::argv
+}

@@ -1,0 +1,229 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set benchScript [file join $root benches cap_table.tcl]
+set casesDirectory [file join $here cases cap_table]
+set extracted [file join $root build extracted summer.spice]
+
+source $benchScript
+
+proc cases {name} {
+    file join $::casesDirectory $name
+}
+
+# run the bench on a case without the first look
+proc bench {args} {
+    set command [list [info nameofexecutable] $::benchScript {*}$args << "" 2>@1]
+    set channel [open |$command r]
+    set output [string trimright [read $channel]]
+    set status 0
+    if {[catch {close $channel} message details]} {
+        set code [dict get $details -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status $message
+        }
+    }
+    return [dict create status $status closing [lindex [split $output \n] end] output $output]
+}
+
+proc tableRun {name} {
+    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -first-look no
+}
+
+# coefficients of a case with a given Cq
+proc coefficients {name cq} {
+    set capacitors [::cap_table::capacitors [::cap_table::parse [::onepoint::readFile [cases $name]]] \
+        [::sizing::readDevices [cases devices.tcl]] $cq]
+    ::cap_table::coefficients $capacitors
+}
+
+proc rounded {coefficients} {
+    lmap {path value} $coefficients {format %.9f $value}
+}
+
+proc parseText {text} {
+    ::cap_table::parse ".subckt summer a b\nCw0 t1p t1n 1f\nCw1 t2p t2n 1f\nCw2 sump sumn 1f\n$text\n.ends summer\n"
+}
+
+# a 10 um unit of the case figures
+set unit [expr {2.0 * 10 * 10 + 2.0 * 0.25 * (10 + 10) + 0.5}]
+
+set firstLook {in 1.0 l1 0.25 l2 0.25}
+
+proc verdict {table} {
+    ::cap_table::closing [::cap_table::compare $table $::firstLook]
+}
+
+testConstraint summerExtracted [file isfile $extracted]
+
+# hand cases
+test cap_table-1.1 {the symmetric units give exactly 1, 0.25 and 0.25 before Cq} -body {
+    rounded [coefficients symmetric.spice 0.0]
+} -result {1.000000000 0.250000000 0.250000000}
+
+test cap_table-1.2 {Cq adds to both island totals} -body {
+    set expected [list [expr {8 * $unit / (8 * $unit + 50)}] [expr {2 * $unit / (8 * $unit + 50)}] \
+        [expr {2 * $unit / (8 * $unit + 50)}]]
+    list [rounded [coefficients symmetric.spice 50.0]] [lmap value $expected {format %.9f $value}]
+} -match glob -result {{0.971164937 0.242791234 0.242791234} {0.971164937 0.242791234 0.242791234}}
+
+test cap_table-1.3 {coupling between the islands and to b3p and b3n follows the closed form} -body {
+    set total [expr {8 * $unit + 2 * 50 + 15 + 50}]
+    set expected [list [expr {(8 * $unit + 50) / $total}] [expr {(2 * $unit + 5) / $total}] \
+        [expr {(2 * $unit + 10) / $total}]]
+    set found [rounded [coefficients coupled.spice 50.0]]
+    list [expr {$found eq [lmap value $expected {format %.9f $value}]}] $found
+} -result {1 {0.937804218 0.230394808 0.233098972}}
+
+test cap_table-1.4 {the 2x2 solve matches a direct solve of unequal islands} -body {
+    lassign [::cap_table::solve {p 1000.0 n 800.0 between 50.0} {p 400.0 n -300.0}] sp sn
+    list [format %.9f [expr {1000.0 * $sp - 50.0 * $sn}]] [format %.9f [expr {800.0 * $sn - 50.0 * $sp}]]
+} -result {400.000000000 -300.000000000}
+
+test cap_table-1.5 {islands without capacitance cannot be solved} -body {
+    ::cap_table::solve {p 0.0 n 0.0 between 0.0} {p 0.0 n 0.0}
+} -returnCodes error -match glob -result {the islands hold no charge*}
+
+test cap_table-1.6 {capacitance inside one island cancels} -body {
+    set text [string map {".ends summer" "Cw9 t1p sump 40f\nCw10 t2n__x sumn 40f\n.ends summer"} \
+        [::onepoint::readFile [cases symmetric.spice]]]
+    set capacitors [::cap_table::capacitors [::cap_table::parse $text] [::sizing::readDevices [cases devices.tcl]] 0.0]
+    rounded [::cap_table::coefficients $capacitors]
+} -result {1.000000000 0.250000000 0.250000000}
+
+# devices
+test cap_table-2.1 {device rows: terminals in both phases, the summing gate's terminals in ph2 and its channel in ph1} -body {
+    set run [tableRun devices.spice]
+    lmap line [split [dict get $run output] \n] {
+        if {![string match "t1p *fixed*" $line] && ![string match "sump *fixed*" $line]} {
+            continue
+        }
+        lrange $line 0 5
+    }
+} -result {{t1p fixed nfet term 1.000 both} {t1p fixed nfet term 1.000 ph2} {t1p fixed pfet term 1.000 ph2} {t1p fixed nfet channel 4.000 ph1} {t1p fixed pfet channel 6.000 ph1} {sump fixed nfet term 1.000 both} {sump fixed nfet term 1.000 ph2} {sump fixed pfet term 1.000 ph2}}
+
+test cap_table-2.2 {device capacitance follows the closed form} -body {
+    set total [expr {8 * $unit + 12 + 50}]
+    set expected [list [expr {(8 * $unit + 3) / $total}] [expr {2 * $unit / $total}] [expr {2 * $unit / $total}]]
+    set found [rounded [coefficients devices.spice 50.0]]
+    list [expr {$found eq [lmap value $expected {format %.9f $value}]}] $found
+} -result {1 {0.966208477 0.241122566 0.241122566}}
+
+test cap_table-2.3 {MiM values follow the mim,nom figures and are listed apart from the wiring} -body {
+    set run [tableRun symmetric.spice]
+    lmap line [split [dict get $run output] \n] {
+        if {![string match "t1p *" $line] && ![string match "sump *" $line]} {
+            continue
+        }
+        lrange $line 0 4
+    }
+} -result {{t1p b1p mim 842.000 both} {sump b3p mim 421.000 both} {sump vss mim 210.500 both} {sump vss quantizer 50.000 both}}
+
+# comparison with the first look
+test cap_table-3.1 {0.499 % high and low passes} -body {
+    list [verdict {in 1.00499 l1 0.25 l2 0.25}] [verdict {in 1.0 l1 0.2487525 l2 0.25}]
+} -result {{cap_table: worst path in, a_in 1.00499 from the table and 1.00000 from the first look, +0.499 %, limit 0.5 %, PASS} {cap_table: worst path l1, a_l1 0.24875 from the table and 0.25000 from the first look, -0.499 %, limit 0.5 %, PASS}}
+
+test cap_table-3.2 {0.501 % high fails} -body {
+    verdict {in 1.0 l1 0.25 l2 0.2512525}
+} -result {cap_table: worst path l2, a_l2 0.25125 from the table and 0.25000 from the first look, +0.501 %, limit 0.5 %, FAIL}
+
+test cap_table-3.3 {0.501 % low fails} -body {
+    verdict {in 0.99499 l1 0.25 l2 0.25}
+} -result {cap_table: worst path in, a_in 0.99499 from the table and 1.00000 from the first look, -0.501 %, limit 0.5 %, FAIL}
+
+test cap_table-3.4 {the worst path is named whichever row comes first} -body {
+    set rows [::cap_table::compare {in 1.003 l1 0.2515 l2 0.25} $firstLook]
+    set reversed [::cap_table::compare {in 1.006 l1 0.2505 l2 0.25} $firstLook]
+    list [dict get [::cap_table::worst $rows] path] [dict get [::cap_table::worst [lreverse $rows]] path] \
+        [dict get [::cap_table::worst $reversed] path] [dict get [::cap_table::worst [lreverse $reversed]] path]
+} -result {l1 l1 in in}
+
+test cap_table-3.5 {the closing line names the worst of two failing paths} -body {
+    list [verdict {in 1.006 l1 0.25 l2 0.2525}] [verdict {in 1.01 l1 0.25 l2 0.2515}]
+} -result {{cap_table: worst path l2, a_l2 0.25250 from the table and 0.25000 from the first look, +1.000 %, limit 0.5 %, FAIL} {cap_table: worst path in, a_in 1.01000 from the table and 1.00000 from the first look, +1.000 %, limit 0.5 %, FAIL}}
+
+test cap_table-3.6 {a coefficient of zero or below fails and is the worst} -body {
+    list [verdict {in 1.02 l1 0.0 l2 0.25}] \
+        [::cap_table::closing [::cap_table::compare {in 1.0 l1 0.25 l2 0.25} {in 1.02 l1 0.25 l2 -0.25}]]
+} -result {{cap_table: worst path l1, a_l1 0.00000 from the table and 0.25000 from the first look, not a positive coefficient, FAIL} {cap_table: worst path l2, a_l2 0.25000 from the table and -0.25000 from the first look, not a positive coefficient, FAIL}}
+
+# inputs that cannot run
+test cap_table-4.1 {a missing netlist fails without judging} -body {
+    set run [tableRun absent.spice]
+    list [dict get $run status] [dict get $run closing]
+} -match glob -result {2 {cap_table: FAIL cannot run: no netlist */absent.spice}}
+
+test cap_table-4.2 {a garbled wiring value fails without judging} -body {
+    set run [tableRun garbled.spice]
+    list [dict get $run status] [dict get $run closing]
+} -match glob -result {2 {cap_table: FAIL cannot run: */garbled.spice: line 28 "Cw2 b3p vss 3e-1#5": value "3e-1#5" is not a positive finite number}}
+
+test cap_table-4.3 {a missing island net fails without judging} -body {
+    set run [tableRun no_sumn.spice]
+    list [dict get $run status] [dict get $run closing]
+} -match glob -result {2 {cap_table: FAIL cannot run: */no_sumn.spice: no island net sumn}}
+
+test cap_table-4.4 {a netlist without summer fails without judging} -body {
+    set run [tableRun no_subckt.spice]
+    list [dict get $run status] [dict get $run closing]
+} -match glob -result {2 {cap_table: FAIL cannot run: */no_subckt.spice: no .subckt summer}}
+
+test cap_table-4.5 {values that are not positive finite numbers are refused} -body {
+    lmap value {0 -2f nan inf 1e400 1.2.3f {}} {
+        catch {parseText "Cw9 t1p vss $value"} message
+        set message
+    }
+} -result {{line 5 "Cw9 t1p vss 0": value "0" is not a positive finite number} {line 5 "Cw9 t1p vss -2f": value "-2f" is not a positive finite number} {line 5 "Cw9 t1p vss nan": value "nan" is not a positive finite number} {line 5 "Cw9 t1p vss inf": value "inf" is not a positive finite number} {line 5 "Cw9 t1p vss 1e400": value "1e400" is not a positive finite number} {line 5 "Cw9 t1p vss 1.2.3f": value "1.2.3f" is not a positive finite number} {line 5 "Cw9 t1p vss": a capacitor takes two nodes and a value}}
+
+test cap_table-4.6 {unparsed C, X and other lines are refused} -body {
+    lmap line {
+        "Cw9 t1p vss 1f 2f"
+        "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 l=10"
+        "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l=0"
+        "X9 t1p b1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+        "X9 t1p ph1d_on sump sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5"
+        "X9 t1p ph1d_on sump vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5"
+        "X9 t1p ph1d_on sump vss nokit_nfet w=2 l=0.5"
+        "X9 t1p b1p"
+        "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l"
+        "Rw9 t1p sump 10"
+        "M9 t1p ph1d_on sump vss nmos"
+    } {
+        catch {parseText $line} message
+        set message
+    }
+} -result {{line 5 "Cw9 t1p vss 1f 2f": a capacitor takes two nodes and a value} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 l=10": no w=} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l=0": l=0 is not a positive finite number} {line 5 "X9 t1p b1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10": a MiM takes two nodes} {line 5 "X9 t1p ph1d_on sump sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5": a transistor takes four nodes} {line 5 "X9 t1p ph1d_on sump vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5": no w=} {line 5 "X9 t1p ph1d_on sump vss nokit_nfet w=2 l=0.5": unknown model "nokit_nfet"} {line 5 "X9 t1p b1p": unknown model "b1p"} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l": "l" is not a parameter} {line 5 "Rw9 t1p sump 10": a resistor joins t1p and sump} {line 5 "M9 t1p ph1d_on sump vss nmos": not a capacitor, resistor or known device}}
+
+test cap_table-4.7 {a missing devices file fails without judging} -body {
+    set run [bench -netlist [cases symmetric.spice] -params [cases params.tcl] -devices [cases absent.tcl] -first-look no]
+    list [dict get $run status] [dict get $run closing]
+} -match glob -result {2 {cap_table: FAIL cannot run: devices file */absent.tcl does not exist}}
+
+test cap_table-4.8 {an unknown option is refused} -body {
+    set run [bench -first-look maybe]
+    list [dict get $run status] [string match usage:* [dict get $run closing]]
+} -result {2 1}
+
+# extracted summer
+# the first look takes minutes, so make cap-table holds the comparison and this run the table alone.
+test cap_table-5.1 {the extracted summer gives a table and three positive coefficients} -constraints summerExtracted -body {
+    set run [bench -netlist $extracted -first-look no]
+    set nets {}
+    set coefficients {}
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp {^(t1p|t2p|sump|t1n|t2n|sumn|b3p|b3n) } $line -> net]} {
+            dict set nets $net 1
+        }
+        if {[regexp {^a_(in|l1|l2) = (\S+)$} $line -> path value] && [::onepoint::isPositive $value]} {
+            lappend coefficients $path
+        }
+    }
+    list [dict get $run status] [dict keys $nets] $coefficients
+} -result {0 {t1p t2p sump t1n t2n sumn b3p b3n} {in l1 l2}}
+
+cleanupTests
