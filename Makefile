@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+JOBS ?= 2
 export PDK_ROOT PDK
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -11,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar cap-table check-layout signoff test clean
 
 all: layouts netlists
 
@@ -66,6 +67,24 @@ first-look-extracted: extracted
 cpar: extracted
 	tclsh benches/cpar.tcl
 
+FIRST_LOOK_CORNERS = tt ss_high_3v0_m40 ss_high_3v0_125 ff_low_3v6_m40 ff_low_3v6_125 sf_3v0_125 fs_3v6_m40 ss_low_3v0_m40
+
+.PHONY: first-look-corners
+
+first-look-corners: $(FIRST_LOOK_CORNERS:%=first-look-corner-%)
+	tclsh benches/first_look_corners.tcl -dir build/first_look_corners -corners "$(FIRST_LOOK_CORNERS)" \
+		> build/first_look_corners/summary.txt; status=$$?; cat build/first_look_corners/summary.txt; exit $$status
+
+# a corner that fails its bars still leaves its runs, which the summary judges
+first-look-corner-%: extracted
+	rm -rf build/first_look_corners/$*
+	mkdir -p build/first_look_corners/$*
+	tclsh benches/first_look.tcl -netlist build/extracted/summer.spice -corner $* -ideal yes -dir build/first_look_corners/$* \
+		> build/first_look_corners/$*/first_look.txt 2>&1; echo "$*: $$(tail -n 1 build/first_look_corners/$*/first_look.txt)"
+
+cap-table: extracted
+	tclsh benches/cap_table.tcl -netlist build/extracted/summer.spice -dir build/cap_table
+
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
 
@@ -74,7 +93,9 @@ signoff: layouts netlists
 
 test: extracted
 	tclsh tests/all.tcl
-	$(MAKE) --no-print-directory check-layout ron mim-cap first-look signoff
+	$(MAKE) --no-print-directory check-layout ron mim-cap first-look
+	$(MAKE) --no-print-directory -j$(JOBS) first-look-corners
+	$(MAKE) --no-print-directory cap-table signoff
 
 clean:
 	rm -rf build
