@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar cap-table check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar cap-table solver-check check-layout signoff test clean
 
 all: layouts netlists
 
@@ -83,7 +83,10 @@ first-look-corner-%: extracted
 		> build/first_look_corners/$*/first_look.txt 2>&1; echo "$*: $$(tail -n 1 build/first_look_corners/$*/first_look.txt)"
 
 cap-table: extracted
-	tclsh benches/cap_table.tcl -netlist build/extracted/summer.spice -dir build/cap_table
+	tclsh benches/cap_table.tcl -netlist build/extracted/summer.spice -dir build/cap_table -sizing yes -inputs sizing/inputs.tcl
+
+solver-check: extracted
+	tclsh benches/solver_check.tcl
 
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)

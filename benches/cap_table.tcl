@@ -4,12 +4,24 @@ namespace eval ::cap_table {
     variable islands {p {t1p t2p sump} n {t1n t2n sumn}}
     variable shown {t1p t2p sump t1n t2n sumn b3p b3n}
     variable summingGates {ph1d_on ph1d_off}
+    variable samplingGates {ph2_on ph2_off ph2d_on ph2d_off}
+    variable plates {
+        in {t1p {p top} t1n {n top} b1p {p bottom} b1n {n bottom}}
+        l1 {t2p {p top} t2n {n top} b2p {p bottom} b2n {n bottom}}
+    }
     variable mimModel sky130_fd_pr__cap_mim_m3_1
     variable fetModels {sky130_fd_pr__nfet_g5v0d10v5 nfet sky130_fd_pr__pfet_g5v0d10v5 pfet}
     variable condition tt,3.3,27
     variable mimCorner nom
     variable paths {in l1 l2}
     variable window 0.005
+    variable inputTolerances {x_in_ff 0.5 x_l1_ff 0.5 x_l2_ff 0.5 y_ff 0.5 plate 0.0005}
+    variable groups {
+        cf1 {t1p b1p t1n b1n}
+        cf2 {t2p b2p t2n b2n}
+        cf3 {sump b3p sumn b3n}
+        cp {sump vss sumn vss}
+    }
 }
 
 source [file join $::cap_table::here onepoint.tcl]
@@ -82,7 +94,7 @@ proc ::cap_table::positiveParameter {values key} {
 }
 
 # one element of the summer
-# returns {wire a b farads}, {mim top bottom w l}, {fet kind d g s b w} or {}
+# returns {wire a b farads}, {mim top bottom w l}, {fet kind d g s b w l} or {}
 proc ::cap_table::element {words} {
     variable mimModel
     variable fetModels
@@ -123,7 +135,8 @@ proc ::cap_table::element {words} {
                 if {[llength $nodes] != 4} {
                     error "a transistor takes four nodes"
                 }
-                return [list fet [dict get $fetModels $model] {*}$nodes [positiveParameter $values w]]
+                return [list fet [dict get $fetModels $model] {*}$nodes [positiveParameter $values w] \
+                    [positiveParameter $values l]]
             }
             error "unknown model \"$model\""
         }
@@ -283,6 +296,51 @@ proc ::cap_table::capacitors {elements devices cqFf} {
     return $capacitors
 }
 
+# injection of the sampling switches
+# each is {path net gate type slope half plate note}. a switch that opens on a plate of cf1 or cf2 leaves
+# k = 0.5 L W Cgate per volt of the plate on it, as ::sizing::slope takes it, and the charge left on a
+# bottom plate reappears with its sign turned on the top plate once the bottom plate floats.
+proc ::cap_table::injections {elements devices} {
+    variable plates
+    variable samplingGates
+    variable condition
+    set areas [dict create]
+    foreach element $elements {
+        if {[lindex $element 0] ne "fet"} {
+            continue
+        }
+        lassign $element kind type drain gate source bulk width length
+        if {$gate ni $samplingGates} {
+            continue
+        }
+        foreach net [list $drain $source] {
+            dict for {path nets} $plates {
+                if {[dict exists $nets $net]} {
+                    set key [list $path $net $gate $type]
+                    if {![dict exists $areas $key]} {
+                        dict set areas $key 0.0
+                    }
+                    dict set areas $key [expr {[dict get $areas $key] + $width * $length}]
+                }
+            }
+        }
+    }
+
+    set injections {}
+    dict for {path nets} $plates {
+        dict for {net place} $nets {
+            foreach key [lsort [dict keys $areas [list $path $net *]]] {
+                lassign $key path net gate type
+                set area [dict get $areas $key]
+                set perUm2 [dict get $devices $type,$condition,cgate_ff_um2]
+                lappend injections [list $path $net $gate $type [expr {0.5 * $area * $perUm2}] {*}$place \
+                    [format "path %s, 0.5 x WL %.3f um2 x %g fF/um2" $path $area $perUm2]]
+            }
+        }
+    }
+    return $injections
+}
+
 # unit-input voltages relative to vcm
 proc ::cap_table::voltages {phase path} {
     set inputs [dict create \
@@ -340,8 +398,8 @@ proc ::cap_table::matrix {capacitors} {
 }
 
 # right-hand side of each island's balance: its charge at the end of ph2, plus the ph1 charge drawn
-# by nodes outside both islands
-proc ::cap_table::charges {capacitors path} {
+# by nodes outside both islands, plus the charge that the sampling switches leave
+proc ::cap_table::charges {capacitors path {injections {}}} {
     set before [voltages 2 $path]
     set after [voltages 1 $path]
     set charges [dict create p 0.0 n 0.0]
@@ -363,6 +421,17 @@ proc ::cap_table::charges {capacitors path} {
             dict set charges $half [expr {[dict get $charges $half] + $charge}]
         }
     }
+    foreach injection $injections {
+        lassign $injection where net gate type slope half plate
+        if {$where ne $path} {
+            continue
+        }
+        set charge [expr {$slope * [voltage $before $net]}]
+        if {$plate eq "bottom"} {
+            set charge [expr {-$charge}]
+        }
+        dict set charges $half [expr {[dict get $charges $half] + $charge}]
+    }
     return $charges
 }
 
@@ -381,12 +450,12 @@ proc ::cap_table::solve {matrix charges} {
     list $sp $sn
 }
 
-proc ::cap_table::coefficients {capacitors} {
+proc ::cap_table::coefficients {capacitors {injections {}}} {
     variable paths
     set matrix [matrix $capacitors]
     set coefficients [dict create]
     foreach path $paths {
-        lassign [solve $matrix [charges $capacitors $path]] sp sn
+        lassign [solve $matrix [charges $capacitors $path $injections]] sp sn
         dict set coefficients $path [expr {$sp - $sn}]
     }
     return $coefficients
@@ -444,6 +513,13 @@ proc ::cap_table::rows {capacitors} {
     return $rows
 }
 
+proc ::cap_table::injectionRows {injections} {
+    lmap injection $injections {
+        lassign $injection path net gate type slope half plate note
+        list $net $gate "$type injection" $slope ph2 hand $note
+    }
+}
+
 proc ::cap_table::table {rows} {
     set format "%-5s %-9s %-14s %10s  %-5s  %-28s %s"
     set lines [list [format $format net to part fF phase source note]]
@@ -454,15 +530,94 @@ proc ::cap_table::table {rows} {
     return [join $lines \n]
 }
 
-proc ::cap_table::summary {capacitors coefficients} {
+proc ::cap_table::summary {capacitors coefficients {injections {}}} {
+    variable plates
     set matrix [matrix $capacitors]
     set lines {}
     foreach half {p n} {
         lappend lines [format "island %s in ph1: %.2f fF, of which %.2f fF to the other island" \
             $half [dict get $matrix $half] [dict get $matrix between]]
     }
+    foreach path [dict keys $plates] {
+        set total 0.0
+        foreach injection $injections {
+            if {[lindex $injection 0] eq $path} {
+                set total [expr {$total + [lindex $injection 4]}]
+            }
+        }
+        lappend lines [format "injection on path %s: k_top + k_bottom %.2f fF a half" $path [expr {$total / 2.0}]]
+    }
     dict for {path value} $coefficients {
         lappend lines [format "a_%s = %.5f" $path $value]
+    }
+    return [join $lines \n]
+}
+
+# figures for the hand sizing
+# every figure is in fF and the mean of the two halves. T is the island total that the difference of
+# the halves sees, so a coefficient is its numerator over T.
+proc ::cap_table::between {capacitors a b sources} {
+    set sum 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor x y value phases source
+        if {$source in $sources && (($x eq $a && $y eq $b) || ($x eq $b && $y eq $a))} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+proc ::cap_table::decomposition {capacitors coefficients} {
+    variable groups
+    set matrix [matrix $capacitors]
+    set total [expr {([dict get $matrix p] + [dict get $matrix n]) / 2.0 + [dict get $matrix between]}]
+    set figures [dict create table_total_ff $total]
+    foreach path {in l1 l2} {
+        dict set figures table_n_${path}_ff [expr {[dict get $coefficients $path] * $total}]
+    }
+
+    set mims [dict create]
+    set totals [dict create]
+    foreach {group nets} $groups {
+        lassign $nets topP bottomP topN bottomN
+        foreach {top bottom} $nets {
+            if {!([between $capacitors $top $bottom mim] > 0)} {
+                error "no MiM of $group between $top and $bottom"
+            }
+        }
+        set mim [expr {([between $capacitors $topP $bottomP mim] + [between $capacitors $topN $bottomN mim]) / 2.0}]
+        set all [expr {([between $capacitors $topP $bottomP {mim wiring}]
+            + [between $capacitors $topN $bottomN {mim wiring}]) / 2.0}]
+        dict set mims $group $mim
+        dict set totals $group $all
+    }
+    foreach group {cf1 cf2 cf3} {
+        dict set figures table_g_${group}_ff [dict get $totals $group]
+    }
+    foreach group {cf1 cf2 cf3 cp} {
+        dict set figures table_m_${group}_ff [dict get $mims $group]
+    }
+    set sum 0.0
+    foreach group {cf1 cf2 cf3} {
+        set fraction [expr {([dict get $totals $group] - [dict get $mims $group]) / [dict get $mims $group]}]
+        dict set figures table_plate_$group $fraction
+        set sum [expr {$sum + $fraction}]
+    }
+    set plate [expr {$sum / 3.0}]
+    dict set figures table_plate $plate
+
+    dict set figures table_x_in_ff [expr {[dict get $figures table_n_in_ff] - 2.0 * [dict get $totals cf1]}]
+    dict set figures table_x_l1_ff [expr {[dict get $figures table_n_l1_ff] - 2.0 * [dict get $totals cf2]}]
+    dict set figures table_x_l2_ff [expr {[dict get $figures table_n_l2_ff] - [dict get $totals cf3]}]
+    dict set figures table_y_ff [expr {$total - [dict get $totals cf1] - [dict get $totals cf2]
+        - [dict get $totals cf3] - [dict get $mims cp] * (1.0 + $plate)}]
+    return $figures
+}
+
+proc ::cap_table::decompositionText {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%s = %s" $name [format [expr {[string match *_ff $name] ? "%.3f" : "%.5f"}] $value]]
     }
     return [join $lines \n]
 }
@@ -561,6 +716,62 @@ proc ::cap_table::closing {rows} {
         $path $path [dict get $row table] [dict get $row read] $how $verdict
 }
 
+# committed inputs of the ratio trim against this extraction
+# the sizing input table.NAME is compared with the figure table_NAME, so
+# that a trim made on an older layout is found
+proc ::cap_table::staleRows {figures path} {
+    variable inputTolerances
+    if {![file isfile $path]} {
+        error "no sizing inputs $path"
+    }
+    set child [interp create -safe]
+    set status [catch {$child eval [::onepoint::readFile $path]} message]
+    set rows {}
+    if {!$status} {
+        foreach {name tolerance} $inputTolerances {
+            if {![$child eval [list info exists input(table.$name)]]} {
+                set status 1
+                set message "$path sets no input(table.$name)"
+                break
+            }
+            set committed [$child eval [list set input(table.$name)]]
+            if {![::onepoint::isNumber $committed]} {
+                set status 1
+                set message "input(table.$name) in $path is \"$committed\", not a number"
+                break
+            }
+            set measured [dict get $figures table_$name]
+            set off [expr {$measured - $committed}]
+            lappend rows [dict create name $name committed $committed measured $measured off $off \
+                tolerance $tolerance outcome [expr {abs($off) <= $tolerance ? "pass" : "fail"}]]
+        }
+    }
+    interp delete $child
+    if {$status} {
+        error $message
+    }
+    return $rows
+}
+
+proc ::cap_table::staleText {rows} {
+    set lines {}
+    set failed {}
+    foreach row $rows {
+        lappend lines [format "input %-6s committed %10.5f measured %10.5f off %+.5f limit %g  %s" \
+            [dict get $row name] [dict get $row committed] [dict get $row measured] [dict get $row off] \
+            [dict get $row tolerance] [dict get $row outcome]]
+        if {[dict get $row outcome] ne "pass"} {
+            lappend failed [dict get $row name]
+        }
+    }
+    if {[llength $failed]} {
+        lappend lines "cap_table: sizing inputs [join $failed {, }] are not this extraction's, FAIL"
+    } else {
+        lappend lines "cap_table: sizing inputs are this extraction's, PASS"
+    }
+    join $lines \n
+}
+
 # whole run
 proc ::cap_table::build {netlist params devices} {
     variable condition
@@ -576,14 +787,19 @@ proc ::cap_table::build {netlist params devices} {
             }
         }
     }
+    foreach type {nfet pfet} {
+        if {![dict exists $devices $type,$condition,cgate_ff_um2]} {
+            error "no device($type,$condition,cgate_ff_um2)"
+        }
+    }
     if {[catch {parse [::onepoint::readFile $netlist]} message]} {
         error "$netlist: $message"
     }
-    return [capacitors $message $devices $cq]
+    list [capacitors $message $devices $cq] [injections $message $devices]
 }
 
 proc ::cap_table::usage {} {
-    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-devices FILE? ?-dir RUNDIR? ?-first-look yes|no?"
+    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-devices FILE? ?-dir RUNDIR? ?-first-look yes|no? ?-sizing yes|no? ?-inputs FILE?"
     exit 2
 }
 
@@ -594,7 +810,9 @@ proc ::cap_table::main {arguments} {
         -params [file join $root sizing params.tcl] \
         -devices [file join $root sizing devices.tcl] \
         -dir [file join $root build cap_table] \
-        -first-look yes]
+        -first-look yes \
+        -sizing no \
+        -inputs ""]
     if {[llength $arguments] % 2} {
         usage
     }
@@ -605,23 +823,40 @@ proc ::cap_table::main {arguments} {
         dict set options $option $value
     }
     set compare [dict get $options -first-look]
-    if {$compare ni {yes no}} {
+    set sizing [dict get $options -sizing]
+    if {$compare ni {yes no} || $sizing ni {yes no}} {
         usage
     }
 
     # an exit status of 2 means nothing was judged
     if {[catch {
-        set capacitors [build [dict get $options -netlist] [dict get $options -params] [dict get $options -devices]]
-        set coefficients [coefficients $capacitors]
+        lassign [build [dict get $options -netlist] [dict get $options -params] [dict get $options -devices]] \
+            capacitors injections
+        set coefficients [coefficients $capacitors $injections]
+        set stale ""
+        if {$sizing eq "yes"} {
+            set figures [decomposition $capacitors $coefficients]
+            if {[dict get $options -inputs] ne ""} {
+                set stale [staleText [staleRows $figures [dict get $options -inputs]]]
+            }
+        }
     } message]} {
         puts "cap_table: FAIL cannot run: $message"
         exit 2
     }
-    puts [table [rows $capacitors]]
-    puts [summary $capacitors $coefficients]
+    puts [table [concat [rows $capacitors] [injectionRows $injections]]]
+    puts [summary $capacitors $coefficients $injections]
+    if {$sizing eq "yes"} {
+        puts [decompositionText $figures]
+    }
+    set fresh 1
+    if {$stale ne ""} {
+        puts $stale
+        set fresh [string match *PASS $stale]
+    }
     if {$compare eq "no"} {
         puts "cap_table: table only, first look not run"
-        exit 0
+        exit [expr {!$fresh}]
     }
 
     if {[catch {
@@ -635,7 +870,7 @@ proc ::cap_table::main {arguments} {
     puts [compareTable $rows]
     set verdict [closing $rows]
     puts $verdict
-    exit [expr {[string match *PASS $verdict] ? 0 : 1}]
+    exit [expr {[string match *PASS $verdict] && $fresh ? 0 : 1}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

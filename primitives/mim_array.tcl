@@ -1,9 +1,10 @@
 namespace eval mim_array {
     variable gap 1.3
-    variable top_offsets {-4.8 -1.6 1.6 4.8}
-    variable bottom_offsets {-3.0 -1.0 1.0 3.0}
-    variable cp_offset 3.2
+    variable top_offsets {-3.2 3.2}
+    variable bottom_offsets {-1.0 1.0}
     variable spine_pitch 2.0
+    variable bottom_spine_pitch 1.2
+    variable bottom_spine_gap 1.5
     variable capm_shift 0.73
     variable strip 1.66
     variable enclosure 0.2
@@ -27,6 +28,30 @@ proc mim_array::net {group half plate} {
     return $name$half
 }
 
+# side of a unit of each group; the sizing draws cf2 and cf3 a little off
+# the unit, so that the capacitance that the top plates and the sampling
+# switches bring into the sum keeps the three paths in ratio
+proc mim_array::side {group} {
+    switch -- $group {
+        cp { return $::param(cp.w_um) }
+        cf2 { return $::param(cf2.w_um) }
+        cf3 { return $::param(cf3.w_um) }
+        default { return $::param(mim.w_um) }
+    }
+}
+
+proc mim_array::largest {} {
+    expr {max($::param(mim.w_um), $::param(cf2.w_um), $::param(cf3.w_um), $::param(cp.w_um))}
+}
+
+proc mim_array::pitch {} {
+    variable enclosure
+    variable strip
+    variable gap
+    set side [largest]
+    list [expr {$side + 2 * $enclosure + $strip + $gap}] [expr {$side + 2 * $enclosure + $gap}]
+}
+
 # slots of the array; the map sits inside a full ring of dummy units
 proc mim_array::slots {map} {
     variable groups
@@ -47,50 +72,23 @@ proc mim_array::slots {map} {
     return [list $columns $rows $slots]
 }
 
-# line places in a row. The island lines of the two halves couple as twice
-# their capacitance in the differential sum, so each half keeps to one side
-# of the row, two lines go to the outer places, and the half that faces the
-# next row alternates so that facing lines belong to one half. A row with a
-# cp keeps its lines within reach of the smaller cp plate.
-proc mim_array::line_offsets {plate nets row has_cp offsets} {
-    variable cp_offset
-    set first [expr {$row % 2 ? "p" : "n"}]
-    set ordered [concat [lsearch -all -inline -glob $nets *$first] \
-        [lsearch -all -inline -not -glob $nets *$first]]
-    set count [llength $nets]
-    if {$count == 1} {
-        set places {0.0}
-    } elseif {$count == 2} {
-        set outer [lindex $offsets end]
-        if {$plate eq "top" && $has_cp} {
-            set outer $cp_offset
+# the units of one half of a row, the one nearest its own spines first; the
+# p half must lie left of the centre and the n half right of it, so that no
+# line of one half runs over a unit of the other
+proc mim_array::half_row {slots columns j half} {
+    set units {}
+    foreach slot $slots {
+        lassign $slot i jj letter group unit_half
+        if {$jj != $j || $unit_half ne $half} continue
+        if {($half eq "p") != ($i < $columns / 2)} {
+            error "array map puts a $half unit in the wrong half of row $j"
         }
-        set places [list -$outer $outer]
-    } elseif {$count == 3} {
-        set places [list [lindex $offsets 0] [lindex $offsets 1] [lindex $offsets end]]
-    } else {
-        set places $offsets
+        lappend units $slot
     }
-    set result {}
-    foreach net $nets {
-        lappend result [lindex $places [lsearch -exact $ordered $net]]
+    if {$half eq "p"} {
+        return [lsort -integer -index 0 $units]
     }
-
-    # the bottom line of a cp goes to the inner place, within its plate
-    if {$plate eq "bottom" && $has_cp && "vss" in $nets && $count > 1} {
-        set there 0
-        for {set k 1} {$k < $count} {incr k} {
-            if {abs([lindex $result $k]) < abs([lindex $result $there])} {
-                set there $k
-            }
-        }
-        set inner [lindex $result $there]
-        set here [lsearch -exact $nets vss]
-        set swap [lindex $result $here]
-        lset result $here $inner
-        lset result $there $swap
-    }
-    return $result
+    return [lsort -integer -decreasing -index 0 $units]
 }
 
 proc mim_array::centroids {map} {
@@ -101,10 +99,11 @@ proc mim_array::centroids {map} {
         if {$letter eq "dummy"} continue
         dict lappend sums $letter [list $i $j]
     }
-    set centre_x [expr {($columns - 1) / 2.0}]
     set centre_y [expr {($rows - 1) / 2.0}]
     set offsets {}
     dict for {letter places} $sums {
+        # each half is centred in its own side of the array
+        set centre_x [expr {[string is upper $letter] ? $columns / 4.0 : 3.0 * $columns / 4.0 - 1.0}]
         set x 0.0
         set y 0.0
         foreach place $places {
@@ -118,10 +117,11 @@ proc mim_array::centroids {map} {
 }
 
 proc mim_array::draw {name} {
-    variable gap
     variable top_offsets
     variable bottom_offsets
     variable spine_pitch
+    variable bottom_spine_pitch
+    variable bottom_spine_gap
     variable capm_shift
     variable strip
     variable enclosure
@@ -130,13 +130,14 @@ proc mim_array::draw {name} {
     if {$::param(mim.l_um) != $side} {
         error "mim_array draws square units, not $::param(mim.w_um) x $::param(mim.l_um) um"
     }
-    set cp_side $::param(cp.w_um)
     set map $::param(array.map)
     lassign [slots $map] columns rows slots
+    if {$columns % 2} {
+        error "array map has an odd number of columns, so its halves cannot be mirrors"
+    }
 
     set half_side [expr {$side / 2.0}]
-    set pitch_x [expr {$side + 2 * $enclosure + $strip + $gap}]
-    set pitch_y [expr {$side + 2 * $enclosure + $gap}]
+    lassign [pitch] pitch_x pitch_y
     draw::new_cell $name
 
     # centroid offsets
@@ -144,7 +145,7 @@ proc mim_array::draw {name} {
     foreach {letter dx dy} [centroids $map] {
         lappend report [format "%s %+.2f %+.2f" $letter $dx $dy]
     }
-    puts "mim_array centroid offsets in pitches: [join $report {, }]"
+    puts "mim_array centroid offsets from the centre of their half, in pitches: [join $report {, }]"
 
     # units, with the capm centre on the slot centre
     set index 0
@@ -152,10 +153,7 @@ proc mim_array::draw {name} {
         lassign $slot i j letter group half
         set x [expr {$i * $pitch_x}]
         set y [expr {$j * $pitch_y}]
-        set unit $side
-        if {$group eq "cp"} {
-            set unit $cp_side
-        }
+        set unit [expr {$letter eq "dummy" ? $side : [side $group]}]
         draw::device cap_mim_m3_1 xc$index [expr {$x + $capm_shift}] $y $unit $unit
         incr index
     }
@@ -183,107 +181,95 @@ proc mim_array::draw {name} {
         }
     }
 
-    # rows: top plates up to metal5 lines, bottom plates down to metal2 lines
+    # spine places, p nets left of the array and n nets right of it; sum lies
+    # next to the dummy ring, because its capacitance to vss only adds to the
+    # island, and the bottom spines lie outside the top spines, so that no top
+    # spine runs over a bottom one
     set left_edge [expr {-$plate_half - 2.0}]
     set right_edge [expr {($columns - 1) * $pitch_x + $plate_right + 1.5}]
+    set bottom_start [expr {2 * $spine_pitch + 0.8 + $bottom_spine_gap}]
     set spines [dict create]
-    set lines {}
-    for {set j 1} {$j < $rows - 1} {incr j} {
-        set row [lmap slot $slots {expr {[lindex $slot 1] == $j && [lindex $slot 2] ne "dummy" ? $slot : [continue]}}]
-        foreach plate {top bottom} offsets [list $top_offsets $bottom_offsets] {
-            set row_nets {}
-            set has_cp 0
-            foreach slot $row {
-                lassign $slot i j letter group half
-                set net [net $group $half $plate]
-                if {$group eq "cp"} {
-                    set has_cp 1
-                }
-                if {$net ni $row_nets} {
-                    lappend row_nets $net
-                }
-            }
-            if {[llength $row_nets] > [llength $offsets]} {
-                error "row $j needs [llength $row_nets] $plate lines, the array has room for [llength $offsets]"
-            }
-            foreach net $row_nets offset [line_offsets $plate $row_nets $j $has_cp $offsets] {
-                lappend lines [list $plate $net [expr {$j * $pitch_y + $offset}] $row $j]
-            }
-        }
-    }
-
-    # spine places: p nets to the left, n nets to the right, vss on the ring
-    set order {top {t1 t2 sum} bottom {b1 b2 b3}}
-    foreach {plate names} $order {
+    foreach {plate names step start} [list top {sum t1 t2} $spine_pitch 0.0 bottom {b3 b1 b2} $bottom_spine_pitch $bottom_start] {
         set k 0
         foreach base $names {
-            dict set spines $plate ${base}p [expr {$left_edge - $k * $spine_pitch}]
-            dict set spines $plate ${base}n [expr {$right_edge + $k * $spine_pitch}]
+            set offset [expr {$start + $k * $step}]
+            dict set spines $plate ${base}p [expr {$left_edge - $offset}]
+            dict set spines $plate ${base}n [expr {$right_edge + $offset}]
             incr k
         }
     }
 
+    # far ends of the lines: the inner capm edge of each half
+    set inner_p [expr {$columns / 2 - 1}]
+    set far [dict create \
+        p [expr {$inner_p * $pitch_x + $capm_shift + $half_side}] \
+        n [expr {($inner_p + 1) * $pitch_x + $capm_shift - $half_side}]]
+
+    # every unit has a top line on metal5 and a bottom line on metal2 of its
+    # own, each drawn across its whole half of the row, so that every unit
+    # sees the same wiring
     set extent [dict create]
-    foreach line $lines {
-        lassign $line plate net y row j
-        set xs {}
-        set vias {}
-        foreach slot $row {
-            lassign $slot i jj letter group half
-            if {[net $group $half $plate] ne $net} continue
-            set x [expr {$i * $pitch_x}]
-            set unit [expr {$group eq "cp" ? $cp_side : $side}]
-            if {$plate eq "top"} {
-                set offset [expr {$y - $j * $pitch_y}]
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        foreach half {p n} {
+            set units [half_row $slots $columns $j $half]
+            if {[llength $units] > [llength $top_offsets]} {
+                error "row $j has [llength $units] units in its $half half, the array has room for [llength $top_offsets] lines"
+            }
+            foreach slot $units top $top_offsets bottom $bottom_offsets {
+                if {$slot eq ""} break
+                lassign $slot i jj letter group
+                set x [expr {$i * $pitch_x}]
+                set centre [expr {$j * $pitch_y}]
+                set unit [side $group]
+
+                # top plate
+                set net [net $group $half top]
+                set y [expr {$centre + $top}]
                 set reach [expr {$unit / 2.0 - 0.195 - 0.8}]
                 set landing $y
-                if {abs($offset) > $reach && $group eq "cp"} {
-                    # a cp trimmed below the line places takes its via near the
-                    # centre and a metal5 jog up to its line
-                    set landing [expr {$j * $pitch_y + ($offset < 0 ? -0.4 : 0.4)}]
+                if {abs($top) > $reach} {
+                    # a unit trimmed below the line places takes its via near
+                    # the centre and a metal5 jog up to its line
+                    set landing [expr {$centre + ($top < 0 ? -0.4 : 0.4)}]
                     draw::rect metal5 [expr {$x - 0.8}] [expr {min($landing, $y) - 0.8}] \
                         [expr {$x + 0.8}] [expr {max($landing, $y) + 0.8}]
                 }
-                if {abs($landing - $j * $pitch_y) > $reach} {
-                    error "a via4 at [format %.2f [expr {$landing - $j * $pitch_y}]] um misses the top plate of a $unit um unit"
+                if {abs($landing - $centre) > $reach} {
+                    error "a via4 at [format %.2f [expr {$landing - $centre}]] um misses the top plate of a $unit um unit"
                 }
-                lappend vias $x
                 draw::via4 $x $landing
-            } else {
-                lappend vias [expr {$x + $unit / 2.0 + 0.55}]
-                draw::via2 [lindex $vias end] $y
-            }
-            lappend xs $x
-        }
-
-        if {$net eq "vss"} {
-            # cp bottoms go to the dummy column of their own half
-            set column [expr {[lindex [lsort -real $xs] 0] < ($columns - 1) * $pitch_x / 2.0 ? 0 : $columns - 1}]
-            set target [expr {$column * $pitch_x + $half_side + 0.55}]
-            draw::via2 $target $y
-        } else {
-            set target [dict get $spines $plate $net]
-            if {$plate eq "top"} {
+                set target [dict get $spines top $net]
                 draw::via4 $target $y
-            } else {
-                draw::via2 $target $y
+                dict lappend extent top,$net $y
+                set ends [lsort -real [list $x $target [dict get $far $half]]]
+                draw::rect metal5 [expr {[lindex $ends 0] - 0.8}] [expr {$y - 0.8}] \
+                    [expr {[lindex $ends end] + 0.8}] [expr {$y + 0.8}]
+
+                # bottom plate; a cp bottom goes to the dummy column of its own half
+                set net [net $group $half bottom]
+                set y [expr {$centre + $bottom}]
+                set via [expr {$x + $unit / 2.0 + 0.55}]
+                draw::via2 $via $y
+                if {$net eq "vss"} {
+                    set column [expr {$half eq "p" ? 0 : $columns - 1}]
+                    set target [expr {$column * $pitch_x + $half_side + 0.55}]
+                    draw::via2 $target $y
+                } else {
+                    set target [dict get $spines bottom $net]
+                    draw::via2 $target $y
+                    dict lappend extent bottom,$net $y
+                }
+                set ends [lsort -real [list $via $target [dict get $far $half]]]
+                draw::rect metal2 [expr {[lindex $ends 0] - 0.3}] [expr {$y - 0.3}] \
+                    [expr {[lindex $ends end] + 0.3}] [expr {$y + 0.3}]
             }
-            dict lappend extent $plate,$net $y
-        }
-        set ends [lsort -real [concat $vias $target]]
-        if {$plate eq "top"} {
-            draw::rect metal5 [expr {[lindex $ends 0] - 0.8}] [expr {$y - 0.8}] \
-                [expr {[lindex $ends end] + 0.8}] [expr {$y + 0.8}]
-        } else {
-            draw::rect metal2 [expr {[lindex $ends 0] - 0.3}] [expr {$y - 0.3}] \
-                [expr {[lindex $ends end] + 0.3}] [expr {$y + 0.3}]
         }
     }
 
     # spines and ports
     set index 1
     set spine_ends [dict create]
-    foreach {plate names} $order {
+    foreach {plate names} {top {t1 t2 sum} bottom {b1 b2 b3}} {
         foreach base $names {
             foreach net [list ${base}p ${base}n] {
                 set x [dict get $spines $plate $net]

@@ -53,11 +53,16 @@ set input(injection.budget) 0.005
 set input(noise.limit_uv) 100
 
 # capacitor array inside the dummy ring, top row first
-set input(array.map) {{a A a A} {c P p C} {C B b c} {A a A a}}
+set input(array.map) {{A C c a} {P A a p} {A B b a} {C A a c}}
 
 # 3 sigma of each coefficient from the mim units
 set input(mismatch.limit) 0.01
 
-# island Cpar of the larger half, less its own bottom plates, from
-# tclsh benches/cpar.tcl on the extracted summer; 0 keeps the hand figure
-set input(cpar_extracted_ff) 212.78
+# island figures for the ratio trim, from make cap-table (tclsh
+# benches/cap_table.tcl -sizing yes) on the extracted summer drawn with
+# cf2 12.03 um, cf3 12.29 um and cp 8.83 um; all zero keeps the hand sizing
+set input(table.x_in_ff) 85.380
+set input(table.x_l1_ff) 28.826
+set input(table.x_l2_ff) 1.631
+set input(table.y_ff) 214.740
+set input(table.plate) 0.04763

@@ -2,18 +2,22 @@
 set param(u_ff) 300.00
 set param(mim.w_um) 12.10
 set param(mim.l_um) 12.10
+set param(cf2.w_um) 12.03
+set param(cf2.l_um) 12.03
+set param(cf3.w_um) 12.29
+set param(cf3.l_um) 12.29
 set param(cf1.units) 4
 set param(cf2.units) 1
 set param(cf3.units) 2
-set param(cpar_ff) 212.78
+set param(cpar_ff) 164.74
 set param(cpar_hand_ff) 66.48
 set param(ct1_ff) 19.89
 set param(ct2_ff) 7.97
 set param(cq_ff) 50.00
-set param(cp_ff) 37.22
-set param(cp.w_um) 4.16
-set param(cp.l_um) 4.16
-set param(array.map) {{a A a A} {c P p C} {C B b c} {A a A a}}
+set param(cp_ff) 161.40
+set param(cp.w_um) 8.83
+set param(cp.l_um) 8.83
+set param(array.map) {{A C c a} {P A a p} {A B b a} {C A a c}}
 set param(s1_in.wn) 3.70
 set param(s1_in.wp) 11.10
 set param(s1_in.l) 0.50
@@ -50,5 +54,5 @@ set param(rst.l) 0.50
 set param(drv.wn) 0.50
 set param(drv.wp) 1.00
 set param(s1_sum.ron_tt_ohm) 1128
-set param(ph1d_injection) 0.1119
-set param(ph1d_injection.l2) 0.2908
+set param(ph1d_injection) 0.0518
+set param(ph1d_injection.l2) 0.1346

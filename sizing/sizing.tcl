@@ -11,8 +11,12 @@ namespace eval ::sizing {
         drv.edge_ns
         power.limit_uw power.vdd power.f_hz power.target_ff
         window injection.budget noise.limit_uv
-        array.map mismatch.limit cpar_extracted_ff
+        array.map mismatch.limit
+        table.x_in_ff table.x_l1_ff table.x_l2_ff table.y_ff table.plate
     }
+
+    variable tableKeys {table.x_in_ff table.x_l1_ff table.x_l2_ff table.y_ff table.plate}
+    variable trimLimit 0.05
 
     variable positions {
         s1_in  inp-t1p  ph2d tg
@@ -85,6 +89,9 @@ proc ::sizing::readInputs {path} {
         if {[dict get $inputs $key] <= 0} {
             error "input($key) in $path must be positive"
         }
+    }
+    if {[dict get $inputs table.plate] <= -1} {
+        error "input(table.plate) in $path must lie above -1"
     }
     return $inputs
 }
@@ -237,7 +244,7 @@ proc ::sizing::switchResistance {devices condition inputs size kind} {
 
 # coefficients
 
-proc ::sizing::coefficients {cf1 cf2 cf3 cp cpar cq ct1 ct2 {cf1Bottom switched}} {
+proc ::sizing::coefficients {cf1 cf2 cf3 cp cpar cq ct1 ct2 {cf1Bottom switched} {ct3 0.0}} {
     set total [expr {double($cf1 + $cf2 + $cf3 + $cp + $cpar + $cq)}]
     switch -- $cf1Bottom {
         switched {
@@ -253,7 +260,7 @@ proc ::sizing::coefficients {cf1 cf2 cf3 cp cpar cq ct1 ct2 {cf1Bottom switched}
     }
     dict create a_in $in \
         a_l1 [expr {(2.0 * $cf2 + $ct2) / $total}] \
-        a_l2 [expr {$cf3 / $total}] \
+        a_l2 [expr {($cf3 + $ct3) / $total}] \
         ctot $total
 }
 
@@ -277,6 +284,73 @@ proc ::sizing::mimSide {devices capFf inputs} {
     set side [expr {(-4.0 * $cperim + sqrt($root)) / (2.0 * $ca)}]
     set grid [dict get $inputs grid_um]
     expr {double([format %.2f [expr {round($side / $grid) * $grid}]])}
+}
+
+# ratio trim
+# the capacitance table gives each numerator as 2 G_cf1 + x_in, 2 G_cf2 + x_l1
+# and G_cf3 + x_l2 over T = G_cf1 + G_cf2 + G_cf3 + Cp (1 + e) + y, with every
+# group G = Cf (1 + e). cf1 keeps its units, and cf2, cf3 and cp are set so
+# that these read 1, 0.25 and 0.25.
+
+proc ::sizing::trimmed {inputs} {
+    variable tableKeys
+    foreach key $tableKeys {
+        if {[dict get $inputs $key] != 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ::sizing::predicted {inputs cf1 cf2 cf3 cp} {
+    set scale [expr {1.0 + [dict get $inputs table.plate]}]
+    set total [expr {($cf1 + $cf2 + $cf3 + $cp) * $scale + [dict get $inputs table.y_ff]}]
+    dict create \
+        a_in [expr {(2.0 * $cf1 * $scale + [dict get $inputs table.x_in_ff]) / $total}] \
+        a_l1 [expr {(2.0 * $cf2 * $scale + [dict get $inputs table.x_l1_ff]) / $total}] \
+        a_l2 [expr {($cf3 * $scale + [dict get $inputs table.x_l2_ff]) / $total}] \
+        ctot $total
+}
+
+proc ::sizing::trimSide {devices capFf inputs what} {
+    if {[catch {mimSide $devices $capFf $inputs} side] || $side <= 0} {
+        error [format "the trim leaves no MiM side for %s at %.2f fF" $what $capFf]
+    }
+    return $side
+}
+
+proc ::sizing::trim {devices inputs side} {
+    variable trimLimit
+    set scale [expr {1.0 + [dict get $inputs table.plate]}]
+    set unit [mimCap $devices nom $side $side]
+    set cf1 [expr {[dict get $inputs cf1.units] * $unit}]
+    set total [expr {2.0 * $cf1 * $scale + [dict get $inputs table.x_in_ff]}]
+    set cf2 [expr {($total / 4.0 - [dict get $inputs table.x_l1_ff]) / (2.0 * $scale)}]
+    set cf3 [expr {($total / 4.0 - [dict get $inputs table.x_l2_ff]) / $scale}]
+    set cp [expr {($total - [dict get $inputs table.y_ff]) / $scale - $cf1 - $cf2 - $cf3}]
+    if {$cp <= 0} {
+        error [format "the trim leaves Cp at %.2f fF" $cp]
+    }
+    set result [dict create unit $unit total $total cf1 $cf1 cf2 $cf2 cf3 $cf3 cp $cp]
+
+    foreach group {cf2 cf3} {
+        set each [expr {[dict get $result $group] / [dict get $inputs $group.units]}]
+        set off [expr {$each / $unit - 1.0}]
+        if {abs($off) > $trimLimit} {
+            error [format "a trimmed %s unit of %.2f fF is %+.2f %% off the %.2f fF unit, more than %.0f %%" \
+                $group $each [expr {$off * 100}] $unit [expr {$trimLimit * 100}]]
+        }
+        set groupSide [trimSide $devices $each $inputs "a $group unit"]
+        dict set result ${group}_side $groupSide
+        dict set result ${group}_off $off
+        dict set result ${group}_drawn [expr {[dict get $inputs $group.units] * [mimCap $devices nom $groupSide $groupSide]}]
+    }
+    set cpSide [trimSide $devices $cp $inputs cp]
+    dict set result cp_side $cpSide
+    dict set result cp_drawn [mimCap $devices nom $cpSide $cpSide]
+    dict set result predicted [predicted $inputs $cf1 [dict get $result cf2_drawn] \
+        [dict get $result cf3_drawn] [dict get $result cp_drawn]]
+    return $result
 }
 
 # island capacitance
@@ -702,8 +776,9 @@ proc ::sizing::judgeNoise {capFf temps limitUv} {
 }
 
 # capacitor array map
-# rows are listed from the top; upper case is the p half and lower case its
-# mirror in the n half: a/A cf1, b/B cf2, c/C cf3, p/P cp
+# rows are listed from the top; upper case is the p half, which fills the left
+# half of every row, and lower case its mirror in the right half: a/A cf1,
+# b/B cf2, c/C cf3, p/P cp
 
 proc ::sizing::mapGroups {} {
     return {A cf1 a cf1 B cf2 b cf2 C cf3 c cf3 P cp p cp}
@@ -716,30 +791,38 @@ proc ::sizing::checkMap {map units} {
         error "array map is empty"
     }
     set columns [llength [lindex $map 0]]
+    if {$columns == 0 || $columns % 2} {
+        error "array map rows hold $columns units, not an even count"
+    }
+    set half [expr {$columns / 2}]
     set positions [dict create]
     set y [expr {$rows - 1}]
     foreach row $map {
         if {[llength $row] != $columns} {
             error "array map row \"$row\" has [llength $row] units, not $columns"
         }
-        set mirror [lreverse [lmap letter $row {
-            expr {[string is upper $letter] ? [string tolower $letter] : [string toupper $letter]}
-        }]]
-        if {$mirror ne $row} {
-            error "array map row \"$row\" is not the mirror of its n half"
-        }
         set x 0
         foreach letter $row {
             if {![dict exists $groups $letter]} {
                 error "array map holds an unknown unit \"$letter\""
             }
+            if {$x < $half && ![string is upper $letter]} {
+                error "array map row \"$row\" puts the n unit $letter in the left half"
+            }
+            if {$x >= $half && ![string is lower $letter]} {
+                error "array map row \"$row\" puts the p unit $letter in the right half"
+            }
             dict lappend positions $letter [list $x $y]
             incr x
+        }
+        set left [lrange $row 0 [expr {$half - 1}]]
+        if {[lrange $row $half end] ne [lreverse [string tolower $left]]} {
+            error "array map row \"$row\" is not the mirror of its p half"
         }
         incr y -1
     }
 
-    set centre_x [expr {($columns - 1) / 2.0}]
+    # each group about the centre of its own half
     set centre_y [expr {($rows - 1) / 2.0}]
     set offsets [dict create]
     foreach letter {A a B b C c P p} {
@@ -748,6 +831,10 @@ proc ::sizing::checkMap {map units} {
         if {$found != [dict get $units $group]} {
             error "array map has $found units of $letter, $group needs [dict get $units $group]"
         }
+        if {$found == 0} {
+            continue
+        }
+        set centre_x [expr {($half - 1) / 2.0 + ([string is upper $letter] ? 0 : $half)}]
         set sum_x 0.0
         set sum_y 0.0
         foreach place [dict get $positions $letter] {
@@ -758,7 +845,7 @@ proc ::sizing::checkMap {map units} {
         set dx [expr {$sum_x / $found - $centre_x}]
         set dy [expr {$sum_y / $found - $centre_y}]
         if {abs($dx) > 0.5 + 1e-9 || abs($dy) > 0.5 + 1e-9} {
-            error "array map puts the centroid of $letter at ($dx, $dy) pitches from the centre"
+            error "array map puts the centroid of $letter at ($dx, $dy) pitches from the centre of its half"
         }
         dict set offsets $letter [list $dx $dy]
     }
@@ -830,57 +917,107 @@ proc ::sizing::run {inputs devices} {
     dict set r driver $driver
     dict set r edge_ns [edgeNs $devices $slow $inputs $sizes $driver]
 
-    # island at tt and the drawn cp
+    # island at tt and the drawn capacitors
     set isle [island $devices $reference $inputs $sizes]
+    set handIsle $isle
     dict set r cpar_hand [dict get $isle cpar]
+    set unitNom [mimCap $devices nom $side $side]
+    if {[trimmed $inputs]} {
+        set trim [trim $devices $inputs $side]
+        dict set r trim $trim
+        set plate [dict get $inputs table.plate]
+        set cf1 [dict get $trim cf1]
+        set cf3 [dict get $trim cf3]
+        set cp [dict get $trim cp]
+        set sides [dict create cf2 [dict get $trim cf2_side] cf3 [dict get $trim cf3_side] cp [dict get $trim cp_side]]
+        set base [dict create ct1 [dict get $inputs table.x_in_ff] ct2 [dict get $inputs table.x_l1_ff] \
+            ct3 [dict get $inputs table.x_l2_ff]]
 
-    # once the summer is extracted, the island's measured Cpar replaces the
-    # hand figure and the difference is carried to every corner as wiring
-    set measured [dict get $inputs cpar_extracted_ff]
-    set excess [expr {$measured > 0 ? $measured - [dict get $isle cpar] : 0.0}]
+        # the table's island beyond the groups, cp and Cq replaces the hand
+        # Cpar, and what it holds beyond the hand devices goes to every corner
+        # as wiring
+        set excess [expr {[dict get $inputs table.y_ff] - $cq - [dict get $isle cpar]}]
+    } else {
+        set plate 0.0
+        set cf1 [expr {[dict get $units cf1] * $u}]
+        set cf3 [expr {[dict get $units cf3] * $u}]
+        set cp [expr {$u - [dict get $isle cpar] - $cq}]
+        if {$cp <= 0} {
+            error "Cpar [format %.1f [dict get $isle cpar]] fF and Cq $cq fF leave no room for Cp in u = $u fF"
+        }
+        set sides [dict create cf2 $side cf3 $side cp [mimSide $devices $cp $inputs]]
+        set base [dict create ct1 [dict get $isle ct1] ct2 [dict get $isle ct2] ct3 0.0]
+        set excess 0.0
+    }
+    dict set r plate $plate
     dict set r cpar_excess $excess
     dict set isle cpar [expr {[dict get $isle cpar] + $excess}]
     dict set r island $isle
-    set cp [expr {$u - [dict get $isle cpar] - $cq}]
-    if {$cp <= 0} {
-        error "Cpar [format %.1f [dict get $isle cpar]] fF and Cq $cq fF leave no room for Cp in u = $u fF"
-    }
     dict set r cp_ff $cp
-    set cpSide [mimSide $devices $cp $inputs]
-    dict set r cp_side $cpSide
+    dict set r sides $sides
+    dict set r cp_side [dict get $sides cp]
+
+    # drawn capacitors at one mim corner, with the plate wiring of the nominal
+    # ones, which the mim corner leaves alone
+    set drawn [dict create]
+    foreach corner {nom high low} {
+        set unit [mimCap $devices $corner $side $side]
+        dict set drawn $corner cf1 [expr {[dict get $units cf1] * $unit}]
+        foreach group {cf2 cf3} {
+            set groupSide [dict get $sides $group]
+            dict set drawn $corner $group [expr {[dict get $units $group] * [mimCap $devices $corner $groupSide $groupSide]}]
+        }
+        dict set drawn $corner cp [mimCap $devices $corner [dict get $sides cp] [dict get $sides cp]]
+    }
+    set groups [dict create]
+    foreach corner {nom high low} {
+        foreach group {cf1 cf2 cf3 cp} {
+            dict set groups $corner $group [expr {[dict get $drawn $corner $group]
+                + $plate * [dict get $drawn nom $group]}]
+        }
+    }
 
     # coefficient mismatch from the mim units
-    set fixed [expr {[dict get $isle cpar] + $cq}]
+    # the trimmed groups count as units of their own area, since the variance
+    # of a mim grows with its area
+    set fixed [expr {[dict get $isle cpar] + $cq + $plate * ([dict get $drawn nom cf1] + [dict get $drawn nom cf2]
+        + [dict get $drawn nom cf3] + [dict get $drawn nom cp])}]
+    set areaUnits [dict create cf1 [dict get $units cf1]]
+    foreach group {cf2 cf3} {
+        dict set areaUnits $group [expr {[dict get $drawn nom $group] / $unitNom}]
+    }
     foreach group {cf1 cf2 cf3} coefficient {a_in a_l1 a_l2} {
-        set sigma [coefficientSigma $units $u [dict get $r mim_sigma] $cp $fixed $group]
+        set sigma [coefficientSigma $areaUnits $unitNom [dict get $r mim_sigma] [dict get $drawn nom cp] $fixed $group]
         dict set r mismatch $coefficient [judgeMismatch [expr {3.0 * $sigma}] [dict get $inputs mismatch.limit]]
     }
 
     # coefficients at tt
-    set cf1 [expr {[dict get $units cf1] * $u}]
-    set cf2 [expr {[dict get $units cf2] * $u}]
-    set cf3 [expr {[dict get $units cf3] * $u}]
-    dict set r ideal [coefficients $cf1 $cf2 $cf3 [expr {[dict get $units cp] * $u}] 0 0 0 0]
-    dict set r coefficients [coefficients $cf1 $cf2 $cf3 $cp [dict get $isle cpar] $cq \
-        [dict get $isle ct1] [dict get $isle ct2]]
+    dict set r ideal [coefficients [expr {[dict get $units cf1] * $u}] [expr {[dict get $units cf2] * $u}] \
+        [expr {[dict get $units cf3] * $u}] [expr {[dict get $units cp] * $u}] 0 0 0 0]
+    if {[trimmed $inputs]} {
+        set nominal [dict get $groups nom]
+        dict set r coefficients [coefficients {*}[lmap group {cf1 cf2 cf3 cp} {dict get $nominal $group}] \
+            [dict get $isle cpar] $cq [dict get $base ct1] [dict get $base ct2] switched [dict get $base ct3]]
+    } else {
+        dict set r coefficients [coefficients [expr {[dict get $units cf1] * $u}] [expr {[dict get $units cf2] * $u}] \
+            [expr {[dict get $units cf3] * $u}] $cp [dict get $isle cpar] $cq [dict get $isle ct1] [dict get $isle ct2]]
+    }
 
-    # spread with cp fixed at the tt trim
+    # spread with the capacitors fixed at the tt trim
     set spread {a_in {} a_l1 {} a_l2 {}}
     set parasitics {cpar {} ct1 {} ct2 {}}
     foreach condition $all {
         set here [island $devices $condition $inputs $sizes]
         dict set here cpar [expr {[dict get $here cpar] + $excess}]
+        foreach name {ct1 ct2} {
+            dict set here $name [expr {[dict get $base $name] + [dict get $here $name] - [dict get $handIsle $name]}]
+        }
         foreach name {cpar ct1 ct2} {
             dict lappend parasitics $name [dict get $here $name]
         }
         foreach corner {nom high low} {
-            set unit [mimCap $devices $corner $side $side]
-            set coefficients [coefficients \
-                [expr {[dict get $units cf1] * $unit}] \
-                [expr {[dict get $units cf2] * $unit}] \
-                [expr {[dict get $units cf3] * $unit}] \
-                [mimCap $devices $corner $cpSide $cpSide] \
-                [dict get $here cpar] $cq [dict get $here ct1] [dict get $here ct2]]
+            set coefficients [coefficients {*}[lmap group {cf1 cf2 cf3 cp} {dict get $groups $corner $group}] \
+                [dict get $here cpar] $cq [dict get $here ct1] [dict get $here ct2] switched [dict get $base ct3]]
             foreach name {a_in a_l1 a_l2} {
                 dict lappend spread $name [dict get $coefficients $name]
             }
@@ -1007,7 +1144,8 @@ proc ::sizing::report {r} {
     lappend lines [format "  %-34s %7s %7s %7s" "" a_in a_l1 a_l2]
     lappend lines [format "  %-34s %7.4f %7.4f %7.4f" "Ct1 = Ct2 = 0" \
         [dict get $ideal a_in] [dict get $ideal a_l1] [dict get $ideal a_l2]]
-    lappend lines [format "  %-34s %7.4f %7.4f %7.4f" "tt with Cpar, Ct1, Ct2, Cq" \
+    set label [expr {[dict exists $r trim] ? "tt from the table, drawn sides" : "tt with Cpar, Ct1, Ct2, Cq"}]
+    lappend lines [format "  %-34s %7.4f %7.4f %7.4f" $label \
         [dict get $actual a_in] [dict get $actual a_l1] [dict get $actual a_l2]]
     lappend lines ""
 
@@ -1042,19 +1180,48 @@ proc ::sizing::report {r} {
 
     set isle [dict get $r island]
     lappend lines "island per half at tt"
-    if {[dict get $r cpar_excess] != 0} {
-        lappend lines [format "  Cpar by hand %.1f fF, on the extracted summer %.1f fF, so Cp is trimmed to %.1f fF" \
-            [dict get $r cpar_hand] [dict get $isle cpar] [dict get $r cp_ff]]
+    if {[dict exists $r trim]} {
+        lappend lines [format "  Cpar by hand %.1f fF, from the table (y less Cq) %.1f fF" \
+            [dict get $r cpar_hand] [dict get $isle cpar]]
     }
-    lappend lines [format "  Cpar %.1f fF, Ct1 %.1f fF, Ct2 %.1f fF, Cq %.1f fF" \
-        [dict get $isle cpar] [dict get $isle ct1] [dict get $isle ct2] [dict get $inputs cq_ff]]
-    lappend lines [format "  over the corners: Cpar %.1f to %.1f fF, Ct1 %.1f to %.1f fF, Ct2 %.1f to %.1f fF" \
-        {*}[dict get $r ranges cpar] {*}[dict get $r ranges ct1] {*}[dict get $r ranges ct2]]
+    set handTerms [expr {[dict exists $r trim] ? " by hand" : ""}]
+    lappend lines [format "  Cpar %.1f fF, Ct1 %.1f fF and Ct2 %.1f fF%s, Cq %.1f fF" \
+        [dict get $isle cpar] [dict get $isle ct1] [dict get $isle ct2] $handTerms [dict get $inputs cq_ff]]
+    if {[dict exists $r trim]} {
+        lappend lines [format "  over the corners: Cpar %.1f to %.1f fF, x_in %.1f to %.1f fF, x_l1 %.1f to %.1f fF in place of Ct1 and Ct2" \
+            {*}[dict get $r ranges cpar] {*}[dict get $r ranges ct1] {*}[dict get $r ranges ct2]]
+    } else {
+        lappend lines [format "  over the corners: Cpar %.1f to %.1f fF, Ct1 %.1f to %.1f fF, Ct2 %.1f to %.1f fF" \
+            {*}[dict get $r ranges cpar] {*}[dict get $r ranges ct1] {*}[dict get $r ranges ct2]]
+    }
     lappend lines [format "  wiring sump %.0f fF, t1p %.0f fF, t2p %.0f fF" \
         [dict get $inputs wire.sump_ff] [dict get $inputs wire.t1p_ff] [dict get $inputs wire.t2p_ff]]
-    lappend lines [format "  drawn Cp = u - Cpar - Cq = %.1f fF, mim %.2f x %.2f um" \
-        [dict get $r cp_ff] [dict get $r cp_side] [dict get $r cp_side]]
+    if {![dict exists $r trim]} {
+        lappend lines [format "  drawn Cp = u - Cpar - Cq = %.1f fF, mim %.2f x %.2f um" \
+            [dict get $r cp_ff] [dict get $r cp_side] [dict get $r cp_side]]
+    }
     lappend lines ""
+
+    if {[dict exists $r trim]} {
+        set trim [dict get $r trim]
+        lappend lines "ratio trim from the capacitance table"
+        lappend lines [format "  x_in %.2f fF, x_l1 %.2f fF, x_l2 %.2f fF, y %.2f fF, plate wiring e %.3f %%" \
+            [dict get $inputs table.x_in_ff] [dict get $inputs table.x_l1_ff] [dict get $inputs table.x_l2_ff] \
+            [dict get $inputs table.y_ff] [expr {[dict get $inputs table.plate] * 100}]]
+        lappend lines [format "  T' = 2 Cf1 (1 + e) + x_in = %.2f fF with Cf1 %.2f fF, %s units of %.2f fF" \
+            [dict get $trim total] [dict get $trim cf1] [dict get $r units cf1] [dict get $trim unit]]
+        foreach group {cf2 cf3} {
+            lappend lines [format "  %s %.2f fF: %s x %.2f um, unit %+.2f %% off, drawn %.2f fF" $group \
+                [dict get $trim $group] [dict get $r units $group] [dict get $trim ${group}_side] \
+                [expr {[dict get $trim ${group}_off] * 100}] [dict get $trim ${group}_drawn]]
+        }
+        lappend lines [format "  cp %.2f fF: 1 x %.2f um, drawn %.2f fF" [dict get $trim cp] \
+            [dict get $trim cp_side] [dict get $trim cp_drawn]]
+        set predicted [dict get $trim predicted]
+        lappend lines [format "  predicted with the drawn sides: a_in %.5f, a_l1 %.5f, a_l2 %.5f, T %.2f fF" \
+            [dict get $predicted a_in] [dict get $predicted a_l1] [dict get $predicted a_l2] [dict get $predicted ctot]]
+        lappend lines ""
+    }
 
     lappend lines [format "coefficient spread, device corners by mim corners, against the %.0f %% window" \
         [expr {[dict get $inputs window] * 100}]]
@@ -1140,6 +1307,10 @@ proc ::sizing::paramsText {r} {
         u_ff [format %.2f [dict get $inputs u_ff]] \
         mim.w_um [format %.2f [dict get $r mim_side]] \
         mim.l_um [format %.2f [dict get $r mim_side]] \
+        cf2.w_um [format %.2f [dict get $r sides cf2]] \
+        cf2.l_um [format %.2f [dict get $r sides cf2]] \
+        cf3.w_um [format %.2f [dict get $r sides cf3]] \
+        cf3.l_um [format %.2f [dict get $r sides cf3]] \
         cf1.units [dict get $r units cf1] \
         cf2.units [dict get $r units cf2] \
         cf3.units [dict get $r units cf3] \

@@ -34,6 +34,20 @@ proc tableRun {name} {
     bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -first-look no
 }
 
+proc sizingRun {name} {
+    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -first-look no -sizing yes
+}
+
+proc figures {run} {
+    set figures [dict create]
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp {^(table_\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 # coefficients of a case with a given Cq
 proc coefficients {name cq} {
     set capacitors [::cap_table::capacitors [::cap_table::parse [::onepoint::readFile [cases $name]]] \
@@ -211,8 +225,8 @@ test cap_table-4.8 {an unknown option is refused} -body {
 
 # extracted summer
 # the first look takes minutes, so make cap-table holds the comparison and this run the table alone.
-test cap_table-5.1 {the extracted summer gives a table and three positive coefficients} -constraints summerExtracted -body {
-    set run [bench -netlist $extracted -first-look no]
+test cap_table-5.1 {the extracted summer gives a table, three positive coefficients and the decomposition} -constraints summerExtracted -body {
+    set run [bench -netlist $extracted -first-look no -sizing yes]
     set nets {}
     set coefficients {}
     foreach line [split [dict get $run output] \n] {
@@ -223,7 +237,119 @@ test cap_table-5.1 {the extracted summer gives a table and three positive coeffi
             lappend coefficients $path
         }
     }
-    list [dict get $run status] [dict keys $nets] $coefficients
-} -result {0 {t1p t2p sump t1n t2n sumn b3p b3n} {in l1 l2}}
+    list [dict get $run status] [dict keys $nets] $coefficients [llength [dict keys [figures $run]]]
+} -result {0 {t1p t2p sump t1n t2n sumn b3p b3n} {in l1 l2} 19}
+
+# injection of the sampling switches
+test cap_table-6.1 {sampling switches on the plates of cf1 and cf2 add k = 0.5 W L Cgate a plate, and no other switch does} -body {
+    set elements [::cap_table::parse [::onepoint::readFile [cases injection.spice]]]
+    lmap injection [::cap_table::injections $elements [::sizing::readDevices [cases devices.tcl]]] {
+        lassign $injection path net gate type slope half plate
+        list $path $net $gate $type [format %.3f $slope] $half $plate
+    }
+} -result {{in t1p ph2d_off pfet 3.000 p top} {in t1p ph2d_on nfet 1.500 p top} {in t1n ph2d_off pfet 3.000 n top} {in t1n ph2d_on nfet 1.500 n top} {in b1p ph2_off pfet 3.000 p bottom} {in b1p ph2_on nfet 1.500 p bottom} {in b1n ph2_off pfet 3.000 n bottom} {in b1n ph2_on nfet 1.500 n bottom} {l1 t2p ph2d_on nfet 1.500 p top} {l1 t2n ph2d_on nfet 1.500 n top} {l1 b2p ph2_off pfet 1.500 p bottom} {l1 b2n ph2_off pfet 1.500 n bottom}}
+
+# T = 8 units + Cq 50 + terminals of 2 fF on t1p, 0.5 fF on t2p and 1 fF on sump, and each half's
+# numerator gains k_top + k_bottom: 9 fF on path in and 3 fF on path l1
+test cap_table-6.2 {the injection adds k_top + k_bottom to the numerators of in and l1 alone} -body {
+    set elements [::cap_table::parse [::onepoint::readFile [cases injection.spice]]]
+    set devices [::sizing::readDevices [cases devices.tcl]]
+    set capacitors [::cap_table::capacitors $elements $devices 50.0]
+    set total [expr {8 * $unit + 50 + 3.5}]
+    set expected [list [expr {(8 * $unit + 2.0 + 9.0) / $total}] [expr {(2 * $unit + 0.5 + 3.0) / $total}] \
+        [expr {2 * $unit / $total}]]
+    set found [rounded [::cap_table::coefficients $capacitors [::cap_table::injections $elements $devices]]]
+    list [expr {$found eq [lmap value $expected {format %.9f $value}]}] $found \
+        [rounded [::cap_table::coefficients $capacitors]]
+} -result {1 {0.975539568 0.244316547 0.242302158} {0.970359712 0.242589928 0.242302158}}
+
+test cap_table-6.3 {the injection rows are printed and marked as hand} -body {
+    set run [tableRun injection.spice]
+    set rows {}
+    foreach line [split [dict get $run output] \n] {
+        if {[string match "* injection *" $line]} {
+            lappend rows [lrange $line 0 6]
+        }
+    }
+    list [dict get $run status] [llength $rows] [lindex $rows 0] [lindex $rows end]
+} -result {0 12 {t1p ph2d_off pfet injection 3.000 ph2 hand} {b2n ph2_off pfet injection 1.500 ph2 hand}}
+
+test cap_table-6.4 {a transistor without a length is refused} -body {
+    catch {parseText "X9 t1p ph2d_on inp vss sky130_fd_pr__nfet_g5v0d10v5 w=2"} message
+    set message
+} -result {line 5 "X9 t1p ph2d_on inp vss sky130_fd_pr__nfet_g5v0d10v5 w=2": no l=}
+
+# decomposition for the hand sizing
+# per half: G_cf1 842 + 8.42, G_cf2 210.5 + 4.21, G_cf3 421 + 12.63, Cp 210.5, 10 fF from t1p and
+# 3 fF from t2p to vss, 2 fF from sump to b3n, 5 fF between the islands, Cq 50.
+# T = 1779.26 + 5, N_in = 2 (850.42 + 5), N_l1 = 2 (214.71 + 1.5), N_l2 = 433.63 - 2,
+# y = T - G_cf1 - G_cf2 - G_cf3 - 1.02 Cp
+test cap_table-7.1 {the decomposition of a hand case} -body {
+    set run [sizingRun decomposition.spice]
+    list [dict get $run status] [figures $run] [dict get $run closing]
+} -result {0 {table_total_ff 1784.260 table_n_in_ff 1710.840 table_n_l1_ff 432.420 table_n_l2_ff 431.630 table_g_cf1_ff 850.420 table_g_cf2_ff 214.710 table_g_cf3_ff 433.630 table_m_cf1_ff 842.000 table_m_cf2_ff 210.500 table_m_cf3_ff 421.000 table_m_cp_ff 210.500 table_plate_cf1 0.01000 table_plate_cf2 0.02000 table_plate_cf3 0.03000 table_plate 0.02000 table_x_in_ff 10.000 table_x_l1_ff 3.000 table_x_l2_ff -2.000 table_y_ff 70.790} {cap_table: table only, first look not run}}
+
+test cap_table-7.2 {group figures are the mean of unequal halves} -body {
+    set figures [figures [sizingRun unequal.spice]]
+    lmap name {table_g_cf1_ff table_g_cf2_ff table_g_cf3_ff table_plate_cf1 table_plate_cf2 table_plate_cf3 table_plate} {
+        dict get $figures $name
+    }
+} -result {854.630 216.815 439.945 0.01500 0.03000 0.04500 0.03000}
+
+test cap_table-7.3 {the decomposition is printed only with -sizing yes} -body {
+    llength [dict keys [figures [tableRun decomposition.spice]]]
+} -result 0
+
+test cap_table-7.4 {a group without its MiM fails without judging} -body {
+    set run [sizingRun no_cp.spice]
+    list [dict get $run status] [dict get $run closing]
+} -result {2 {cap_table: FAIL cannot run: no MiM of cp between sump and vss}}
+
+test cap_table-7.5 {a -sizing other than yes or no is refused} -body {
+    set run [bench -sizing maybe]
+    list [dict get $run status] [string match usage:* [dict get $run closing]]
+} -result {2 1}
+
+# committed sizing inputs against this extraction
+set madeFigures {table_x_in_ff 85.0 table_x_l1_ff 28.0 table_x_l2_ff 1.5 table_y_ff 214.0 table_plate 0.0476}
+
+proc inputsFile {name args} {
+    set values [dict merge {x_in_ff 85.0 x_l1_ff 28.0 x_l2_ff 1.5 y_ff 214.0 plate 0.0476} $args]
+    set text ""
+    dict for {key value} $values {
+        append text "set input(table.$key) $value\n"
+    }
+    file mkdir [file join $::root build tests cap_table]
+    set path [file join $::root build tests cap_table $name]
+    ::onepoint::writeFile $path $text
+    return $path
+}
+
+proc staleOutcomes {path} {
+    lmap row [::cap_table::staleRows $::madeFigures $path] {dict get $row outcome}
+}
+
+test cap_table-8.1 {inputs 0.49 fF off this extraction pass, above and below} -body {
+    list [staleOutcomes [inputsFile inside.tcl x_in_ff 85.49 y_ff 213.51]] \
+        [string match *PASS [::cap_table::staleText [::cap_table::staleRows $::madeFigures [inputsFile inside.tcl x_in_ff 85.49]]]]
+} -result {{pass pass pass pass pass} 1}
+
+test cap_table-8.2 {an input 0.51 fF off this extraction fails, above and below} -body {
+    list [staleOutcomes [inputsFile above.tcl x_l1_ff 28.51]] [staleOutcomes [inputsFile below.tcl x_l2_ff 0.99]] \
+        [lindex [split [::cap_table::staleText [::cap_table::staleRows $::madeFigures [inputsFile two.tcl x_l1_ff 28.51 y_ff 213.49]]] \n] end]
+} -result {{pass fail pass pass pass} {pass pass fail pass pass} {cap_table: sizing inputs x_l1_ff, y_ff are not this extraction's, FAIL}}
+
+test cap_table-8.3 {a plate fraction just past its tolerance fails} -body {
+    list [staleOutcomes [inputsFile plate_in.tcl plate 0.0480]] [staleOutcomes [inputsFile plate_out.tcl plate 0.0482]]
+} -result {{pass pass pass pass pass} {pass pass pass pass fail}}
+
+test cap_table-8.4 {a missing inputs file, a missing input and a garbled one are refused} -body {
+    set missing [inputsFile missing.tcl]
+    ::onepoint::writeFile $missing [regsub -line {^set input\(table.y_ff\).*$} [::onepoint::readFile $missing] ""]
+    list [catch {::cap_table::staleRows $::madeFigures [file join $::root build tests cap_table absent.tcl]} one] $one \
+        [catch {::cap_table::staleRows $::madeFigures $missing} two] [string match {*sets no input(table.y_ff)} $two] \
+        [catch {::cap_table::staleRows $::madeFigures [inputsFile garbled.tcl x_in_ff 8#5]} three] \
+        [string match {*input(table.x_in_ff) in * is "8#5", not a number} $three]
+} -match glob -result {1 {no sizing inputs */absent.tcl} 1 1 1 1}
 
 cleanupTests

@@ -287,16 +287,30 @@ test sizing-8.1 {missing inputs file fails} -body {
 
 # a copy of the committed inputs with one line changed, so that the case
 # stays valid in every other entry
-proc variant {name line replacement} {
+proc variant {name args} {
     set channel [open [file join $::root sizing inputs.tcl]]
     set text [read $channel]
     close $channel
-    set at [string first $line\n $text]
-    if {$at < 0} {
-        error "the inputs hold no line \"$line\""
+    foreach {line replacement} $args {
+        set at [string first $line\n $text]
+        if {$at < 0} {
+            error "the inputs hold no line \"$line\""
+        }
+        set text [string replace $text $at [expr {$at + [string length $line] - 1}] $replacement]
     }
-    set text [string replace $text $at [expr {$at + [string length $line] - 1}] $replacement]
     return [makeFile $text $name]
+}
+
+# the line of the committed inputs that sets one entry
+proc inputLine {key} {
+    set channel [open [file join $::root sizing inputs.tcl]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found [lsearch -all -inline -glob $lines "set input($key) *"]
+    if {[llength $found] != 1} {
+        error "the inputs set input($key) [llength $found] times"
+    }
+    return [lindex $found 0]
 }
 
 test sizing-8.2 {garbled value fails and names the entry} -body {
@@ -354,27 +368,47 @@ test sizing-9.2 {the unmet noise row still exits 0 with every judgement printed}
     list [dict get $run status] $rows
 } -result {0 {settling floor injection power spread noise}}
 
-test sizing-10.1 {the committed map passes with offsets within half a pitch} -body {
-    set offsets [::sizing::checkMap {{a A a A} {c P p C} {C B b c} {A a A a}} \
+test sizing-10.1 {the committed map passes with offsets from the centre of each half} -body {
+    set offsets [::sizing::checkMap {{A C c a} {P A a p} {A B b a} {C A a c}} \
         {cf1 4 cf2 1 cf3 2 cp 1}]
-    list [dict get $offsets A] [dict get $offsets B] [dict get $offsets p]
-} -result {{0.0 0.0} {-0.5 -0.5} {0.5 0.5}}
+    list [dict get $offsets A] [dict get $offsets a] [dict get $offsets B] [dict get $offsets b] \
+        [dict get $offsets P] [dict get $offsets p]
+} -result {{0.0 0.0} {0.0 0.0} {0.5 -0.5} {-0.5 -0.5} {-0.5 0.5} {0.5 0.5}}
 
 test sizing-10.2 {a group with one unit too few fails} -body {
-    ::sizing::checkMap {{a A a A} {c P p C} {C B b c} {A a A a}} {cf1 4 cf2 2 cf3 2 cp 1}
+    ::sizing::checkMap {{A C c a} {P A a p} {A B b a} {C A a c}} {cf1 4 cf2 2 cf3 2 cp 1}
 } -returnCodes error -match glob -result {*B*cf2 needs 2*}
 
-test sizing-10.3 {a row that is not the mirror of its n half fails} -body {
-    ::sizing::checkMap {{a A a A} {c P p C} {C B c b} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
-} -returnCodes error -match glob -result {*not the mirror*}
+test sizing-10.3 {a row that is not the mirror of its p half fails} -body {
+    ::sizing::checkMap {{A C c a} {P A a p} {A B a b} {C A a c}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*"A B a b" is not the mirror*}
 
-test sizing-10.4 {a centroid just past half a pitch fails} -body {
-    ::sizing::checkMap {{P B b p} {a A a A} {c C c C} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
-} -returnCodes error -match glob -result {*centroid*}
+# A at rows 3, 3, 2 and 1 sits 0.75 pitch above the centre of its half
+test sizing-10.4 {a centroid a quarter pitch past half a pitch of its half's centre fails} -body {
+    ::sizing::checkMap {{A A a a} {A P p a} {A B b a} {C C c c}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*centroid of A at (-0.25, 0.75) pitches from the centre of its half}
 
 test sizing-10.5 {an unknown unit fails} -body {
-    ::sizing::checkMap {{a A a A} {c P p C} {x B b X} {A a A a}} {cf1 4 cf2 1 cf3 2 cp 1}
-} -returnCodes error -match glob -result {*unknown unit*}
+    ::sizing::checkMap {{A C c a} {P A a p} {X B b x} {C A a c}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -match glob -result {*unknown unit "X"}
+
+test sizing-10.6 {a p unit in the right half fails} -body {
+    ::sizing::checkMap {{A C c a} {P A a p} {A B b a} {C A a C}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -result {array map row "C A a C" puts the p unit C in the right half}
+
+test sizing-10.7 {an n unit in the left half fails} -body {
+    ::sizing::checkMap {{A C c a} {p A a P} {A B b a} {C A a c}} {cf1 4 cf2 1 cf3 2 cp 1}
+} -returnCodes error -result {array map row "p A a P" puts the n unit p in the left half}
+
+# P and B each sit half a pitch from the centre of their half in both directions
+test sizing-10.8 {centroids at exactly half a pitch of their half's centre pass, in either half} -body {
+    set offsets [::sizing::checkMap {{A C c a} {A P p a} {B A a b} {C A a c}} {cf1 4 cf2 1 cf3 2 cp 1}]
+    list [dict get $offsets P] [dict get $offsets p] [dict get $offsets B] [dict get $offsets b]
+} -result {{0.5 0.5} {-0.5 0.5} {-0.5 -0.5} {0.5 -0.5}}
+
+test sizing-10.9 {rows of an odd count fail} -body {
+    ::sizing::checkMap {{A C x c a}} {cf1 1 cf2 0 cf3 1 cp 0}
+} -returnCodes error -result {array map rows hold 5 units, not an even count}
 
 test sizing-11.1 {one unit of Cf2 in a 2400 fF island gives 3 sigma of 0.075 %} -body {
     rounded [expr {3 * [::sizing::coefficientSigma {cf1 4 cf2 1 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf2] * 100}]
@@ -391,5 +425,124 @@ test sizing-11.3 {the smaller group has the larger spread, either order} -body {
     set swapped [::sizing::coefficientSigma {cf1 1 cf2 4 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf1]
     list [expr {$one > $four}] [expr {$swapped > [::sizing::coefficientSigma {cf1 1 cf2 4 cf3 2 cp 1} 300 0.00038 183.5 116.5 cf2]}]
 } -result {1 1}
+
+# ratio trim
+set trimDevices [madeDevices {a,3.0,27} [condition a,3.0,27 27 [flat 1] [flat 1]]]
+set trimInputs [dict merge $inputs {table.x_in_ff 80.0 table.x_l1_ff 25.0 table.x_l2_ff 2.0 table.y_ff 200.0 table.plate 0.05}]
+
+# the unit of 12.10 um is 300.125 fF, so Cf1 = 1200.5 fF and
+# T' = 2 x 1200.5 x 1.05 + 80 = 2601.05 fF, Cf2 = (650.2625 - 25) / 2.1,
+# Cf3 = (650.2625 - 2) / 1.05 and Cp = (2601.05 - 200) / 1.05 - Cf1 - Cf2 - Cf3
+test sizing-12.1 {the trim against a hand calculation} -body {
+    set trim [::sizing::trim $trimDevices $trimInputs 12.10]
+    set predicted [dict get $trim predicted]
+    list [lmap name {unit cf1 total cf2 cf3 cp} {rounded [dict get $trim $name]}] \
+        [lmap name {cf2_side cf3_side cp_side} {dict get $trim $name}] \
+        [lmap name {a_in a_l1 a_l2} {rounded [dict get $predicted $name] 4}]
+} -result {{300.125 1200.500 2601.050 297.744 617.393 171.077} {12.05 12.27 9.1} {1.0002 0.2500 0.2499}}
+
+# x_l1 and x_l2 that put a trimmed unit off the 300.125 fF unit by a given fraction
+proc offInputs {group off} {
+    set quarter [expr {(2.0 * 1200.5 * 1.05 + 80.0) / 4.0}]
+    set each [expr {300.125 * (1.0 + $off)}]
+    if {$group eq "cf2"} {
+        return [dict merge $::trimInputs [list table.x_l1_ff [expr {$quarter - 2.0 * 1.05 * $each}]]]
+    }
+    dict merge $::trimInputs [list table.x_l2_ff [expr {$quarter - 1.05 * 2.0 * $each}]]
+}
+
+test sizing-12.2 {a trimmed unit 4.99 % below or above the unit passes} -body {
+    lmap {group off} {cf2 -0.0499 cf3 0.0499} {
+        rounded [expr {[dict get [::sizing::trim $trimDevices [offInputs $group $off] 12.10] ${group}_off] * 100}] 2
+    }
+} -result {-4.99 4.99}
+
+test sizing-12.3 {a trimmed cf2 unit 5.01 % below the unit fails} -body {
+    ::sizing::trim $trimDevices [offInputs cf2 -0.0501] 12.10
+} -returnCodes error -result {a trimmed cf2 unit of 285.09 fF is -5.01 % off the 300.12 fF unit, more than 5 %}
+
+test sizing-12.4 {a trimmed cf3 unit 5.01 % above the unit fails} -body {
+    ::sizing::trim $trimDevices [offInputs cf3 0.0501] 12.10
+} -returnCodes error -result {a trimmed cf3 unit of 315.16 fF is +5.01 % off the 300.12 fF unit, more than 5 %}
+
+# y that leaves a given Cp with the x figures of sizing-12.1
+proc cpInputs {cp} {
+    set total 2601.05
+    set groups [expr {1200.5 + (650.2625 - 25.0) / 2.1 + (650.2625 - 2.0) / 1.05}]
+    dict merge $::trimInputs [list table.y_ff [expr {$total - 1.05 * ($groups + $cp)}]]
+}
+
+test sizing-12.5 {a Cp below zero fails} -body {
+    ::sizing::trim $trimDevices [cpInputs -1.0] 12.10
+} -returnCodes error -result {the trim leaves Cp at -1.00 fF}
+
+test sizing-12.6 {a Cp too small for a MiM side fails} -body {
+    ::sizing::trim $trimDevices [cpInputs 0.01] 12.10
+} -returnCodes error -result {the trim leaves no MiM side for cp at 0.01 fF}
+
+test sizing-12.7 {table inputs all zero keep the hand sizing} -body {
+    set lines {}
+    foreach key {table.x_in_ff table.x_l1_ff table.x_l2_ff table.y_ff table.plate} {
+        lappend lines [inputLine $key] "set input($key) 0"
+    }
+    set params [file join [temporaryDirectory] params_zero.tcl]
+    set run [sizing -inputs [variant zero_table.tcl {*}$lines] -params $params]
+    set child [interp create]
+    $child eval [list source $params]
+    set values [lmap key {mim.w_um cf2.w_um cf3.w_um cf3.l_um cpar_ff cpar_hand_ff cp_ff} {$child eval [list set param($key)]}]
+    interp delete $child
+    file delete $params
+    list [dict get $run status] $values [string match "*ratio trim*" [dict get $run output]] \
+        [string match "*drawn Cp = u - Cpar - Cq = 183.5 fF*" [dict get $run output]]
+} -result {0 {12.10 12.10 12.10 12.10 66.48 66.48 183.52} 0 1}
+
+test sizing-12.8 {the committed inputs print the trimmed values and their predicted coefficients} -body {
+    set run [sizing -params [file join [temporaryDirectory] params_now.tcl]]
+    file delete [file join [temporaryDirectory] params_now.tcl]
+    set found {}
+    foreach line [split [dict get $run output] \n] {
+        foreach pattern {{^  cf2 \S+ fF: 1 x \S+ um} {^  cf3 \S+ fF: 2 x \S+ um} {^  cp \S+ fF: 1 x \S+ um}
+                {^  predicted with the drawn sides: a_in \S+, a_l1 \S+, a_l2 \S+}} {
+            if {[regexp $pattern $line]} {
+                lappend found [lindex $line 0]
+            }
+        }
+    }
+    list [dict get $run status] $found
+} -result {0 {cf2 cf3 cp predicted}}
+
+test sizing-12.9 {at tt and the nominal mim corner the sizing's coefficients are the trim's prediction} -body {
+    set devices [::sizing::readDevices [file join $root sizing devices.tcl]]
+    set r [::sizing::run $inputs $devices]
+    set predicted [dict get $r trim predicted]
+    lmap name {a_in a_l1 a_l2} {
+        expr {abs([dict get $r coefficients $name] - [dict get $predicted $name]) < 1e-12}
+    }
+} -result {1 1 1}
+
+test sizing-12.10 {a missing table input fails and names it} -body {
+    set run [sizing -inputs [variant missing_table.tcl [inputLine table.y_ff] {}] \
+        -params [file join [temporaryDirectory] params.tcl]]
+    list [dict get $run status] [lastLine $run]
+} -result {1 {sizing: inputs file */missing_table.tcl has no input(table.y_ff)}} -match glob
+
+test sizing-12.11 {a garbled table input fails and names it} -body {
+    set run [sizing -inputs [variant garbled_table.tcl [inputLine table.plate] {set input(table.plate) 0.04x}] \
+        -params [file join [temporaryDirectory] params.tcl]]
+    list [dict get $run status] [lastLine $run]
+} -result {1 {sizing: input(table.plate) in */garbled_table.tcl is not a number: "0.04x"}} -match glob
+
+test sizing-12.12 {a plate wiring fraction of -1 fails} -body {
+    set run [sizing -inputs [variant minus_plate.tcl [inputLine table.plate] {set input(table.plate) -1}] \
+        -params [file join [temporaryDirectory] params.tcl]]
+    list [dict get $run status] [lastLine $run]
+} -result {1 {sizing: input(table.plate) in */minus_plate.tcl must lie above -1}} -match glob
+
+test sizing-12.13 {a trim that fails stops the sizing before it writes the params} -body {
+    set params [file join [temporaryDirectory] params_failed.tcl]
+    file delete $params
+    set run [sizing -inputs [variant large_y.tcl [inputLine table.y_ff] {set input(table.y_ff) 2000}] -params $params]
+    list [dict get $run status] [lastLine $run] [file exists $params]
+} -result {1 {sizing: the trim leaves Cp at * fF} 0} -match glob
 
 cleanupTests

@@ -48,6 +48,7 @@ namespace eval summer {
 
     variable bus_ends
     variable taps
+    variable drops
 }
 
 proc summer::pin {net layer x1 y1 x2 y2} {
@@ -65,6 +66,25 @@ proc summer::wire {layer width x1 y1 x2 y2} {
     set h [expr {$width / 2.0}]
     draw::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
         [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# a port taken down to the bottom edge of the block on metal4
+proc summer::drop {net x y layer} {
+    variable drops
+    lappend drops [list $net $x $y $layer]
+}
+
+proc summer::draw_drops {floor} {
+    variable drops
+    foreach item $drops {
+        lassign $item net x y layer
+        if {$layer eq "metal1"} {
+            draw::via1 $x $y
+        }
+        stack $x $y
+        wire metal4 0.3 $x $y $x [expr {$floor + 0.15}]
+        pin $net metal4 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] [expr {$floor + 0.6}]
+    }
 }
 
 proc summer::bus_y {net} {
@@ -159,8 +179,9 @@ proc summer::driver_row {} {
         foreach output $outputs {
             lassign [inverter xdrv$k $centre] gate drain
             if {$previous eq ""} {
-                pin $phase metal1 [expr {$gate - 0.115}] [expr {$middle - 0.2}] \
+                draw::rect metal1 [expr {$gate - 0.115}] [expr {$middle - 0.2}] \
                     [expr {$gate + 0.115}] [expr {$middle + 0.2}]
+                drop $phase $gate $middle metal1
             } else {
                 draw::rect metal1 [expr {$previous - 0.115}] [expr {$middle - 0.2}] \
                     [expr {$gate + 0.115}] [expr {$middle + 0.2}]
@@ -200,13 +221,22 @@ proc summer::link {left_net right_net left_end right_x landing} {
     wire metal3 0.4 $start $low $land $low
     wire metal3 0.4 $land $low $land $high
     draw::via2 $land $high
-    pin $left_net metal3 [expr {$left_end + 0.2}] [expr {$low - 0.15}] [expr {$left_end + 0.6}] [expr {$low + 0.15}]
 
     set jog [expr {$left_end + 0.455}]
     wire metal2 0.26 [expr {$left_end - 0.1}] $high $jog $high
     wire metal2 0.26 $jog $high $jog $low
     wire metal2 0.26 $jog $low [expr {$right_x + 0.485}] $low
-    pin $right_net metal2 [expr {$jog - 0.13}] $low [expr {$jog + 0.13}] $high
+}
+
+# the two inputs of a pair drop from its lower tracks, ap inside the pair and
+# an just left of it, far enough apart for the metal3 pads of their vias
+proc summer::input_drops {ap an x first} {
+    variable tracks
+    foreach net [list $ap $an] port {ap an} at [list [expr {$x + 0.3}] [expr {$x - 0.8}]] {
+        set y [dict get $tracks $port]
+        wire metal2 0.26 $at $y $first $y
+        drop $net $at $y metal2
+    }
 }
 
 proc summer::switch_row {shapes left} {
@@ -252,16 +282,12 @@ proc summer::switch_row {shapes left} {
             link {*}$pending $x [dict get $column landing]
             set pending {}
         } elseif {$position in $linked} {
+            input_drops $ap $an $x $first
             set pending [list $ap $an $last]
             set x [expr {$last + $jog_gap}]
             continue
-        } else {
-            foreach net [list $ap $an] port {ap an} {
-                if {$net ni $channel_nets} {
-                    set y [dict get $tracks $port]
-                    pin $net metal2 $first [expr {$y - 0.13}] [expr {$first + 0.2}] [expr {$y + 0.13}]
-                }
-            }
+        } elseif {$ap ni $channel_nets && $an ni $channel_nets} {
+            input_drops $ap $an $x $first
         }
         set pairs_right [expr {$x + [dict get $shape diff_right] + 0.4}]
         set x [expr {$x + [dict get $shape diff_right] + $pair_gap}]
@@ -317,8 +343,8 @@ proc summer::switch_row {shapes left} {
         incr k
     }
     gate_bar {*}$run
-    wire metal2 0.26 $first_source $vcm [expr {$last_device - 0.395}] $vcm
-    pin vcm metal2 [expr {$first_source - 0.16}] [expr {$vcm - 0.13}] [expr {$first_source + 0.16}] [expr {$vcm + 0.13}]
+    wire metal2 0.26 [expr {$x - 0.1}] $vcm [expr {$last_device - 0.395}] $vcm
+    drop vcm [expr {$x - 0.1}] $vcm metal2
 
     set right [expr {$last_device + 0.94}]
     set ring_low [expr {$low - 0.69}]
@@ -422,8 +448,10 @@ proc summer::draw {name} {
     variable corridor
     variable bus_ends
     variable taps
+    variable drops
     set bus_ends [dict create]
     set taps {}
+    set drops {}
 
     set shapes [dict create]
     foreach {position nets} $switches {
@@ -441,8 +469,9 @@ proc summer::draw {name} {
     # supply straps
     draw::rect metal1 [expr {$driver_right + 0.4}] -0.6 [expr {$left - 0.4}] -0.2
     draw::rect metal1 [expr {$driver_right + 0.4}] [expr {$corridor + 0.4}] [expr {$left - 0.4}] [expr {$corridor + 0.8}]
-    pin vdd metal1 $left $ring_high [expr {$left + 0.4}] [expr {$ring_high + 0.41}]
-    pin vss metal1 $left [expr {$ring_low - 0.41}] [expr {$left + 0.4}] $ring_low
+    set floor [expr {$ring_low - 0.41}]
+    pin vss metal1 $left $floor [expr {$left + 0.4}] $ring_low
+    draw_drops $floor
 
     # channel and array
     set bottom [expr {$ring_high + 0.41 + $channel_pitch}]
@@ -452,14 +481,32 @@ proc summer::draw {name} {
     magic::box 0um 0um 0um 0um
     getcell mim_array child 0 0 parent 0um [draw::um $array_y]
     spines $spines $places $array_y
-    foreach net {sump sumn} {
-        set x [lindex [dict get $spines $net] 1]
-        set y [dict get $places $net]
-        pin $net metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+
+    # side edges: the summing nodes on metal5 from their spines, vdd on
+    # metal1 from the driver row's n-well ring
+    set xs {}
+    dict for {net spine} $spines {
+        lassign $spine plate x
+        lappend xs [expr {$x - 0.8}] [expr {$x + 0.8}]
     }
+    set xs [lsort -real $xs]
+    set left_edge [lindex $xs 0]
+    set right_edge [expr {max([lindex $xs end], $right + 0.41)}]
+    set y [expr {$top + 1.0}]
+    foreach net {sump sumn} edge [list $left_edge $right_edge] {
+        set x [lindex [dict get $spines $net] 1]
+        draw::via4 $x $y
+        draw::rect metal5 [expr {min($x, $edge)}] [expr {$y - 0.8}] [expr {max($x, $edge)}] [expr {$y + 0.8}]
+        pin $net metal5 [expr {$edge - ($edge < $x ? 0 : 1.6)}] [expr {$y - 0.8}] \
+            [expr {$edge + ($edge < $x ? 1.6 : 0)}] [expr {$y + 0.8}]
+    }
+    set ring_side [expr {$::summer::driver_left - 0.41}]
+    set y [expr {$corridor + $::param(drv.wp) + 0.2}]
+    draw::rect metal1 $left_edge $y [expr {$ring_side + 0.2}] [expr {$y + 0.4}]
+    pin vdd metal1 $left_edge $y [expr {$left_edge + 0.4}] [expr {$y + 0.4}]
 
     # dummy ring to the p-tap ring
-    set pitch [expr {$::param(mim.w_um) + 2 * $mim_array::enclosure + $mim_array::strip + $mim_array::gap}]
+    set pitch [lindex [mim_array::pitch] 0]
     set array_columns [expr {[llength [lindex $::param(array.map) 0]] + 2}]
     set gap_x [expr {($array_columns - 2) * $pitch + $::param(mim.w_um) / 2.0 + $mim_array::strip}]
     set land_x [expr {$right + 0.205}]

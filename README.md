@@ -19,9 +19,12 @@ for battery-powered sensors.
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
 | `make mim-cap` | compares the capacitance of the extracted MiM array with the hand figure |
-| `make first-look` | drives the summer schematic through three cycles at tt and compares both read points with the hand figures |
-| `make first-look-extracted` | the same on the extracted summer (about 12 minutes) |
-| `make cpar` | measures the island capacitance Cpar of the extracted summer, from which Cp is trimmed |
+| `make first-look` | drives the summer schematic through three cycles at tt, each path at +0.5 V and -0.5 V, and compares both read points with the hand figures |
+| `make first-look-extracted` | the same on the extracted summer (about 1.5 minutes) |
+| `make first-look-corners` | the extracted first look at eight corners, with the process, resistor and capacitor corners set as signoff sets them, each coefficient held within 0.5 % of 1, 0.25 and 0.25 at tt and within 2 % elsewhere (`-j` runs the corners side by side) |
+| `make cap-table` | tabulates the capacitance of every island and top-plate net of the extracted summer, evaluates equation 5 from it and compares the result with the extracted first look at tt |
+| `make cpar` | measures the island capacitance Cpar of the extracted summer |
+| `make solver-check` | times the input path of the extracted first look with the default solver at a 0.1 ns step and with KLU at a 1 ns step, and compares their a_in (about 4 minutes, outside make test) |
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
@@ -37,7 +40,7 @@ signoff/pending, which CI prints.
 | Magic 8.3 | layout generators (Tcl) with the kit's sky130 device generators, extraction |
 | Netgen | LVS, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff |
-| ngspice 45 with XSPICE | benches and device characterisation |
+| ngspice 45 with XSPICE | benches and device characterisation; the extracted summer runs with the KLU solver (`.options klu`) |
 | tclsh 8.6 with tcltest | hand sizing, netlister and tests |
 | make | builds |
 
