@@ -33,14 +33,18 @@ Findings
        at tt, and a worst spread of 1.95 % (a_l1) over device and MiM
        corners.
      - tests/sizing.test (equation 5 cases, a spread just past the window
-       fails), and benches/cpar.tcl on the extracted summer, which measured
-       212.8 fF against the 66.5 fF of the hand estimate (a listed miss,
-       cpar-6.4). Cp was trimmed once from that figure to 37.2 fF. The first
-       look at the extracted summer then reads a_in 1.0562, a_l1 0.2654 and
-       a_l2 0.2538 at tt, because the layout's top-plate capacitance is four
-       to six times the hand Ct1 and Ct2 (a listed miss, first_look-8.1);
-       the figures and their runs are in the summer's reference page. Not
-       built yet: the coefficient bench at every corner.
+       fails). ``make cpar`` on commit d93868a measured Cpar 212.8 fF
+       against the 66.5 fF of ``tclsh sizing/sizing.tcl`` on the same
+       commit, and Cp was trimmed once from it to 37.2 fF. ``make
+       first-look-extracted`` on d93868a then read a_in 1.0562, a_l1 0.2654
+       and a_l2 0.2538 at tt, with the ratios off by 4 %. Since commit
+       ee23830 the array is split into halves and the sizing trims Cf2, Cf3
+       and Cp from ``make cap-table`` (C1 to C7 below), and ``make -j6
+       first-look-corners`` on ee23830 reads every coefficient within
+       0.11 % of its ideal value at tt and within 1.04 % at eight corners.
+       ``make cpar`` on ee23830 measures 256 fF a half, which stays a listed
+       miss (cpar-6.4) against the hand figure. Not built yet: the
+       coefficient bench at its 20 points.
    * - R2
      - The ph1d gates open after ph1 has floated the bottom plates and move
        the held value by +5 % to +9 %, past the 1.03 maximum when read
@@ -125,11 +129,15 @@ Cases of the second review
        no bench loads sump or sumn.
      - high
      - The sizing carries Cq, the quantizer input capacitance with routing,
-       at 50 fF a side, and draws Cp as u - Cpar - Cq (183.5 fF in the
-       sizing run). Every bench must load sump and sumn with Cq, and the
+       at 50 fF a side, and drew Cp as u - Cpar - Cq (183.5 fF from
+       ``tclsh sizing/sizing.tcl`` on commit 2a07dc0). Since commit ee23830
+       the sizing draws Cp from the capacitance table with the Cq load in it
+       (161.4 fF). Every bench must load sump and sumn with Cq, and the
        datasheet must state it.
-     - tests/sizing.test (equation 5 with Cq). The first look and the Cpar
-       bench load sump and sumn with Cq. Not built yet: the sign-off benches
+     - tests/sizing.test (equation 5 with Cq). The first look, the Cpar
+       bench and the capacitance table load sump and sumn with Cq, and
+       ``make -j6 first-look-corners`` on ee23830 reads the coefficients
+       with that load. Not built yet: the sign-off benches
        with the Cq load (release1:benches).
    * - S2
      - After ph1 falls the bottoms of Cf1 and Cf2 float, so l2p reaches
@@ -148,6 +156,97 @@ Cases of the second review
        +1.0 V before one ph2, and reads the first sum after it, in both the
        150 ns and the 1.5 us runs.
      - Not built yet: the settle bench (release1:benches).
+
+Review of the split array
+------------------------
+
+The change that splits the array into halves, wires every unit the same way
+and trims the sides of Cf2, Cf3 and Cp in the sizing was read against the
+locked limits by one reviewer who had only the limits and the changed plan.
+The cases were worked with an ideal-switch model of both halves on the kit's
+MiM units (227 ngspice runs) and a charge-equation script for gradients. None
+of them fails a binding row. The extracted figures in the last column are
+from ``make -j6 first-look-corners`` and ``make cap-table`` on commit
+ee23830.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The kit's MiM corner moves a 300 fF unit by +13.2 % and -12.4 %
+       (area and edge bias), not 11.5 %, so a non-MiM share of 10 % moves
+       the common scale by +1.1 % and -1.4 %, not the plan's 0.7 %.
+     - medium
+     - The summer's reference page gives the kit's figures and the
+       measured spread instead of the plan's estimate.
+     - The first look at the eight corners, where the MiM corner moves the
+       coefficients by at most +0.81 % and -1.04 % (a_l2).
+   * - C2
+     - The side trim pays for non-MiM terms with MiM area, so the ratios
+       hold exactly only where they were tabulated (tt). In the ideal
+       model a_in/(4 a_l2) reads 0.9968 at high and 1.0039 at low
+       capacitors.
+     - medium
+     - None in the design. The trim stays at tt, where the bar is 0.5 %,
+       and the corners are held to 2 %. The crossing of ss devices with low
+       capacitors is one of the eight corners; ff devices with high
+       capacitors is not run yet (release1:crossings).
+     - The first look at the eight corners, which reads a_in/(4 a_l2)
+       within 0.997 to 1.004 and a_l1/a_l2 within 0.997 to 1.007 at every
+       corner.
+   * - C3
+     - The map has eight slots a half and all are used, so the planted
+       fault cf2_two_units has nowhere to put its second Cf2 unit and may
+       fail at the build instead of at coef_l1 and gain_in. Its figures
+       (0.438 to 0.443, 0.885 to 0.893) still hold with trimmed units, and
+       coef_l2 fails too (about 0.22).
+     - medium
+     - Open. The fault patch must bring a map with a ninth unit a half.
+     - Not built yet: the fault (release1:fault:cf2_two_units).
+   * - C4
+     - Nothing fails when a ratio leaves 4:1:1 while every coefficient stays
+       in its 3 % window, for example after a 6 fF change of Ct2 (+1 % on
+       a_l1/a_l2), and the table that fed the trim may come from an older
+       extraction.
+     - medium
+     - make test holds each coefficient of the extracted summer within
+       0.5 % of 1, 0.25 and 0.25 at tt, which a ratio error of about 1 %
+       fails, and ``make cap-table`` fails when the committed inputs of the
+       trim are more than 0.5 fF off the current extraction.
+     - ``make first-look-corners`` and ``make cap-table`` in make test.
+   * - C5
+     - A linear gradient leaves Cf1 and Cf3 of a half alike, but Cf2 and Cp
+       sit half a pitch off their half's centre, so a vertical gradient of
+       1 % a pitch moves a_l1/a_l2 by +0.5 %, and a horizontal one makes
+       the two island totals differ by 1.7 %. About 6 % a pitch would be
+       needed to leave a window.
+     - low
+     - The claim is corrected on the summer's reference page.
+     - Not checked on the layout: extraction has no gradient and the
+       mismatch samples have no placement.
+   * - C6
+     - The top lines of t1p and t2p hold a signal against the dummy they
+       cross in ph2, while the sump lines do not, and units of the two
+       halves meet at the centre of the array. Each term raises a_in and
+       a_l1 against a_l2 by a few tenths of a percent.
+     - low
+     - The terms are in the capacitance table, and the sizing trims them
+       away with the rest at tt.
+     - ``make cap-table``, whose figures feed the sizing.
+   * - C7
+     - The plan quoted the trims as fixed percentages and kept Ctot at 8 u
+       and Cp at u - Cpar - Cq, which no longer close once Cf3 is larger
+       than two units.
+     - low
+     - The trims are outputs of the sizing, and the reference page gives
+       the drawn values.
+     - ``tclsh sizing/sizing.tcl``.
 
 Open budget of the hand sizing
 ------------------------------

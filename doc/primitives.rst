@@ -58,23 +58,44 @@ The n-tap and p-tap rings of neighbouring rows must stay 0.76 um apart
 mim_array
 ---------
 
-A common-centroid array of cap_mim_m3_1 units for both halves, inside a full
-ring of dummy units. The map of sizing/params.tcl places, per half, four units
-of Cf1, one of Cf2, two of Cf3 and the Cp position, and every p group is the
-mirror image of its n group. The generator prints the centroid offsets, which
-are zero for Cf1 and Cf3 and half a pitch in each direction for the
-single-unit Cf2 and Cp. Cp is drawn at its own smaller size in its slot. The
-top plates (t1p, t2p, sump and the n nets) rise through via4 to metal5 lines
-across each row, and the bottom plates (b1p, b2p, b3p and the n nets) drop
-through via2 to metal2 lines under the row. The metal5 lines of the two
-halves keep to opposite sides of a row, and facing lines of neighbouring rows
-belong to one half, because a capacitance between the two islands counts
-twice in the differential sum. A Cp smaller than the line places takes its
-via near its centre with a metal5 jog to its line, and its bottom line takes
-the inner place of the row. The lines end on metal4 and metal3
-spines, the p nets on the left and the n nets on the right. The dummy plates
-are joined all round in metal3 and metal4 and carry vss, which also takes the
-bottom plates of both Cp units.
+An array of cap_mim_m3_1 units for both halves, inside a full ring of dummy
+units. The p units fill the left half of every row and the n units the right
+half, and each n row is the mirror image of its p row, so that no line of one
+half runs over or beside a unit of the other. The map of sizing/params.tcl
+(top row first, upper case p) is
+
+.. code-block:: text
+
+    A C | c a
+    P A | a p
+    A B | b a
+    C A | a c
+
+with A for Cf1, B for Cf2, C for Cf3 and P for Cp. Each group is centred on
+its own half, and the generator prints the centroid offsets from the centre of
+each half, which are zero for Cf1 and Cf3 and half a pitch in each direction
+for the single-unit Cf2 and Cp. A linear gradient scales every unit of one
+half alike, so it leaves the ratios inside the half, and with them the
+coefficients, unchanged.
+
+Every unit is wired the same way. Its top plate rises through via4 to a metal5
+line of its own, and its bottom plate drops through via2 to a metal2 line of
+its own, and both lines are drawn across the whole half of the row, so that
+each unit lies under the same two metal5 lines and above the same two metal2
+lines, and each line crosses one dummy unit on its way out. The plate-to-plate
+capacitance that the extraction adds to a unit and the capacitance of its line
+to the dummy are then the same fraction of every group. The lines end on
+metal4 spines for the top plates and metal3 spines for the bottom plates, the
+p nets left of the array and the n nets right of it. The sump spine lies next
+to the dummy ring, because its capacitance to vss only adds to the island,
+and the bottom spines lie outside the top spines, so that no top spine runs
+over a bottom one. A unit smaller than the line places (Cp) takes its via near
+its centre with a metal5 jog to its line. The dummy plates are joined all
+round in metal3 and metal4 and carry vss, which also takes the bottom plates
+of both Cp units.
+
+Cf2, Cf3 and Cp are drawn with sides of their own (cf2.w_um, cf3.w_um and
+cp.w_um), which the hand sizing trims, and the pitch follows the largest.
 
 The pitch follows from the MiM rules: 1.2 um between bottom plates (capm.2b)
 and 1.34 um from a capm to unrelated metal3 (capm.11).

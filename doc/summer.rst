@@ -24,110 +24,234 @@ Every phase is buffered by two inverters, and a third makes the complement
 for the pfet gates where the phase drives transmission gates, so the pfet
 gate of a pair switches one inverter delay after its nfet gate.
 
+Every port ends on the edge of the block, on metal, ready for an abstract
+view. The inputs, the phases and vcm drop on metal4 from their tracks to the
+bottom edge. Each pair with input nets takes its ap input from inside the
+pair and its an input just left of it, so that the metal3 pads of the two via
+stacks keep their spacing. The summing nodes leave their spines on metal5,
+sump to the left edge and sumn to the right, over their own half's spines
+only.
+
 .. list-table::
    :header-rows: 1
 
    * - port
+     - edge and layer
      - function
-   * - vdd, vss
-     - supply and substrate tie
+   * - vdd
+     - left, metal1, from the driver row's n-well ring
+     - supply
+   * - vss
+     - bottom, metal1, the switch row's p-tap ring
+     - ground and substrate tie
    * - vcm
+     - bottom, metal4
      - common-mode reference
    * - inp, inn, l1p, l1n, l2p, l2n
+     - bottom, metal4
      - the three differential inputs
-   * - sump, sumn
-     - summing node to the quantizer
    * - ph1, ph2, ph1d, ph2d
+     - bottom, metal4
      - non-overlapping phases, buffered inside the block
+   * - sump, sumn
+     - left and right, metal5
+     - summing node to the quantizer
 
-The figures on this page are from ``make cpar`` and
-``make first-look-extracted`` on the commit that trimmed Cp. Those marked as
-before the trim are from the same benches with the hand Cp of 183.5 fF: the
-Cpar that the trim used is from the final array, and the first look before
-the trim is from the first extraction of the block, whose array still ran
-the lines of the two halves side by side (Cpar 233.2 fF there).
+The figures on this page are from runs on commit ee23830 unless a figure
+names another run.
 
-Cp budget
----------
+Ratios of the three paths
+-------------------------
 
-Cp is a MiM from sump to vss in its own slot of the array, drawn as
-u - Cpar - Cq with Cq = 50 fF a side for the quantizer input. It was trimmed
-once from Cpar measured on the extracted summer. ``tclsh benches/cpar.tcl``
-removes every MiM line from the extracted netlist, sets the devices in their
-ph1 state and drives both islands in antiphase at 1 MHz, so that a
-capacitance between the p and n islands counts twice, as the differential
-sum sees it. The capacitance from an island to its own half's bottom plates
-is taken out of Cpar and left with Cf, because it carries the signal as the
-units do.
+Equation 5 holds for any capacitance on the island once it is counted by
+what the other plate does between the end of ph2 and the read point. A
+capacitance between two nets of one island cancels. A capacitance to a fixed
+node adds to the island total and, from a top plate that holds a signal in
+ph2, to the numerator of its path as Ct1 and Ct2 do. A capacitance between
+the two islands counts twice in the differential sum. The ph2 and ph2d
+switches also leave a signal-dependent part of their channel charge on the
+island, about 0.9 % of a_in and 0.6 % of a_l1, and nothing of the kind on
+the l2 path.
+
+The first extraction, with the two halves interleaved in every row, read
+a_in/(4 a_l2) = 1.038 to 1.048 and a_l1/a_l2 = 1.041 to 1.052 over the eight
+corners below (a deck of its own on the extracted netlist of commit 500f7e0).
+Its metal5 lines ran over the other half's units, which put 19.3 fF between
+t1p and t1n, and the extraction gave each group a different share of extra
+plate-to-plate capacitance. A Cp trim cannot mend that, because Cp moves all
+three coefficients together. The ways to remove the ratio error were weighed
+as follows.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 10 60
 
-   * - figure
-     - hand
-     - extracted
-   * - Cpar, p half, before the trim
-     - 66.5 fF
-     - 212.8 fF (and 115.4 fF to its own bottom plates)
-   * - drawn Cp
-     - 183.5 fF
-     - trimmed to 37.2 fF (4.16 um MiM)
-   * - Cpar, p half, after the trim
-     -
-     - 199.1 fF
+   * - way
+     - taken
+     - reason
+   * - lines of one half never over or beside the other half's units
+     - yes
+     - The array is split: the p units fill the left half of each row and the
+       n units the right half. Each group is centred on its own half, which
+       keeps the ratios inside a half free of a linear gradient for Cf1 and
+       Cf3. Cf2 and Cp sit half a pitch off, so a vertical gradient of 1 % a
+       pitch moves a_l1 by about 0.5 % (design review, C5). t1p to t1n fell
+       from 19.3 fF to 2.4 fF.
+   * - every unit wired the same way
+     - yes
+     - Each unit has a top and a bottom line of its own across its half of
+       the row, and each line crosses one dummy. The extraction's plate
+       coupling is now 4.75 %, 4.78 % and 4.76 % of Cf1, Cf2 and Cf3.
+   * - top-plate lines kept off vss
+     - in part
+     - The sump spine lies next to the dummy ring, because sump to vss only
+       adds to the island. A t1p or t2p line still crosses one dummy, which
+       the table counts and the sizing trims with the rest.
+   * - p and n halves drawn as mirror images
+     - placement only
+     - Each n row mirrors its p row, but the units keep one orientation, so
+       the bottom-plate strip lies on the right of every unit. The
+       systematic offset at the read point fell from 0.25 mV to 0.41 mV to
+       0.09 mV to 0.17 mV.
+   * - switch diffusions shared on the t nodes
+     - no
+     - s1_in and s1_sum lie in different pairs, each with its p and n
+       devices interleaved for matching, and merging them would give up that
+       structure for a few femtofarads that the trim takes anyway.
+   * - what remains matched in the Cf3 path by sizing, never by Cp
+     - yes
+     - The spine, track and taps of each net, the junctions and the
+       injection do not scale with the unit count. The sizing draws Cf3
+       3.13 % above the unit and Cf2 1.19 % below it, from the capacitance
+       table, and then trims Cp for the common scale.
+   * - a larger unit
+     - no
+     - The corners below stay within about 1 % of the ideal values with
+       u = 300 fF, and a larger unit would resize the switches and drivers
+       against the settle and power rows. The block covers 11,885 um2 of the
+       15,000 um2 row (signoff's area figure on the same layout).
 
-The trim moved Cp by 146 fF. The re-extracted island is 13.7 fF smaller than
-before, because the coupling that Magic puts between the plates of the
-smaller Cp went down with it, so the island now totals 286.3 fF of the 300 fF
-that u allows. The largest parts of the excess are the metal5 plate lines of
-the array, which couple t1p to t1n (19.3 fF) and sump to sumn (15.6 fF), and
-the lines and channel tracks to vss (sump 26.0 fF, t1p 24.8 fF).
+The sizing takes five figures from ``make cap-table``: the numerators of the
+three paths less their own groups (x_in 85.38 fF, x_l1 28.83 fF, x_l2
+1.63 fF), the island total less the MiMs (y 214.74 fF, with Cq) and the plate
+fraction 0.04763. It then sets T' = 2 Cf1 (1 + e) + x_in, Cf2 = (T'/4 -
+x_l1) / (2 (1 + e)), Cf3 = (T'/4 - x_l2) / (1 + e) and Cp = (T' - y) / (1 + e)
+- Cf1 - Cf2 - Cf3, which gives sides of 12.03 um, 12.29 um and 8.83 um (Cf2
+296.6 fF, Cf3 619.1 fF in two units, Cp 161.4 fF). The table was measured on
+the layout with these sides, so the trim is at its fixed point, and
+``make cap-table`` fails when the committed figures are more than 0.5 fF off
+the current extraction.
 
-First look
-----------
+Capacitance table
+-----------------
 
-``tclsh benches/first_look.tcl`` drives the block with pulse sources at tt,
-3.3 V and 27 C, with 1 kOhm in series with every input and Cq on sump and
-sumn, and reads Vsump - Vsumn 10 ns after ph1 falls at the gates and again
-after ph1d has fallen, with +0.5 V differential on each path in turn. The
-hand figure is equation 5 with the hand Cpar, Ct1 and Ct2 and the drawn Cp,
-so that the schematic, whose island holds the devices alone, is held to the
-hand island, and the extracted block shows what the layout adds.
+``make cap-table`` lists the capacitance of t1p, t2p, sump, their n twins and
+b3p and b3n to every other net of the extracted summer, the MiM values from
+the kit's figures, and the device junctions, channels and sampling
+injection from the device characterisation (marked as hand). It solves the
+two islands together for each path. At tt it agrees with the extracted first
+look to within 0.04 %.
 
 .. list-table::
    :header-rows: 1
 
    * - path
-     - first reading
-     - coefficient
-     - equation 5
-     - after ph1d
-   * - input
-     - 0.5281 V
-     - 1.0562
-     - 1.0737
-     - 0.5445 V (+3.10 %)
-   * - first loop
-     - 0.1327 V
-     - 0.2654
-     - 0.2698
-     - 0.1336 V (+0.72 %)
-   * - second loop
-     - 0.1269 V
-     - 0.2538
-     - 0.2662
-     - 0.1438 V (+13.35 %)
+     - table
+     - first look
+     - deviation
+   * - a_in
+     - 0.99994
+     - 0.99985
+     - +0.010 %
+   * - a_l1
+     - 0.25018
+     - 0.25027
+     - -0.035 %
+   * - a_l2
+     - 0.24998
+     - 0.24990
+     - +0.031 %
 
-No phase pair overlaps at the gates. The schematic reads a_in 1.0904,
-a_l1 0.2713 and a_l2 0.2686 with the trimmed Cp (``make first-look``),
-within 1.6 % of the same hand figures, because it lacks the layout's wiring. Before the trim the same bench read
-a_in 0.9903, a_l1 0.2476 and a_l2 0.2363 on the extraction with Cp at
-183.5 fF. The input and first loop coefficients stand about 4 % above the
-second loop one in both runs, so the Cp trim, which moves all three together,
-cannot centre them. The cause is the top-plate capacitance of t1p and t2p,
-which carries the single-ended input of ph2 into the island. Less the part
-to their own bottom plates, t1p and t2p read 92 fF and 46 fF on the
-extraction with the summing gates open, four to six times the hand Ct1 and
-Ct2 (see the design review, R1).
-At these figures gain_in and coef_l1 will be over their maxima at tt, and the
-coefficient bench, which is not built yet, will judge them.
+Without the injection rows the table read 0.94 % and 0.82 % low on a_in and
+a_l1 on the first extraction, and doubling s1_bot and s1_in in a copy of the
+run raised a_in as 8.4 fF and 7.9 fF on t1p would.
+
+Corners
+-------
+
+``make -j6 first-look-corners`` runs the extracted first look at eight
+corners, each path at +0.5 V and -0.5 V differential, with the model files
+that signoff includes for the process, resistor and capacitor corner. The bar
+is 0.5 % at tt and 2 % at the other seven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - a_in
+     - a_l1
+     - a_l2
+     - offset
+   * - tt, 3.3 V, 27 C
+     - 0.9998 (-0.02 %)
+     - 0.2503 (+0.11 %)
+     - 0.2499 (-0.04 %)
+     - 0.124 mV
+   * - ss, high, 3.0 V, -40 C
+     - 1.0046 (+0.46 %)
+     - 0.2514 (+0.57 %)
+     - 0.2520 (+0.81 %)
+     - 0.093 mV
+   * - ss, high, 3.0 V, 125 C
+     - 1.0048 (+0.48 %)
+     - 0.2512 (+0.48 %)
+     - 0.2519 (+0.75 %)
+     - 0.106 mV
+   * - ff, low, 3.6 V, -40 C
+     - 0.9939 (-0.61 %)
+     - 0.2491 (-0.35 %)
+     - 0.2474 (-1.02 %)
+     - 0.145 mV
+   * - ff, low, 3.6 V, 125 C
+     - 0.9930 (-0.70 %)
+     - 0.2488 (-0.48 %)
+     - 0.2474 (-1.04 %)
+     - 0.170 mV
+   * - sf, 3.0 V, 125 C
+     - 0.9999 (-0.01 %)
+     - 0.2503 (+0.12 %)
+     - 0.2500 (-0.01 %)
+     - 0.122 mV
+   * - fs, 3.6 V, -40 C
+     - 0.9997 (-0.03 %)
+     - 0.2502 (+0.07 %)
+     - 0.2499 (-0.06 %)
+     - 0.125 mV
+   * - ss devices, low, 3.0 V, -40 C
+     - 0.9928 (-0.72 %)
+     - 0.2493 (-0.30 %)
+     - 0.2476 (-0.97 %)
+     - 0.122 mV
+
+The offset is the mean of the two polarities on the input path, at the sum.
+The MiM corner moves a unit by +13.2 % and -12.4 % (area and edge bias
+together), and with the island's non-MiM share it sets most of the spread.
+The ratios a_in/(4 a_l2) and a_l1/a_l2 stay within 0.997 to 1.007 at every
+corner. ff devices with high capacitors and the other crossings are not run
+yet (release1:crossings). Every bar was met on the first layout of this kind,
+so no further attempt was needed.
+
+Solver and step
+---------------
+
+Extracted runs use KLU (``.options klu``) and a 1 ns step, and the first
+look interpolates the gate probes onto a 0.1 ns grid after the run, so that
+the overlap check keeps its resolution. One run of the input path at tt on
+the extracted netlist of commit 500f7e0 took 235.5 s with the default solver
+and a 0.1 ns step, and 13.5 s with KLU and a 1 ns step, with a_in 1.0562412
+and 1.0562026 (-3.9e-5). The same
+comparison on the extracted netlist of commit ee23830 (``make solver-check``,
+with three other simulations sharing the machine) took 297.4 s and 19.1 s,
+with a_in 1.0001210 and 1.0000940 (-2.7e-5, against a limit of 1e-4). The
+first look at the eight corners took 14.4 core-minutes with ngspice on the
+first split layout.
