@@ -15,7 +15,7 @@ namespace eval ::first_look {
     variable earlyGates {ph1_on ph1d_on ph1d_off}
     variable lateGates {ph2_on ph2_off ph2d_on ph2d_off}
     variable keys {
-        cf1.units cf2.units cf3.units u_ff cpar_hand_ff ct1_ff ct2_ff cq_ff cp_ff
+        cf1.units cf2.units cf3.units u_ff cf2.unit_ff cf3.unit_ff cpar_hand_ff ct1_ff ct2_ff cq_ff cp_ff
         ph1d_injection ph1d_injection.l2
     }
 }
@@ -50,8 +50,8 @@ proc ::first_look::hands {params} {
     set values [::onepoint::params $params $keys]
     set u [dict get $values u_ff]
     set cf1 [expr {[dict get $values cf1.units] * $u}]
-    set cf2 [expr {[dict get $values cf2.units] * $u}]
-    set cf3 [expr {[dict get $values cf3.units] * $u}]
+    set cf2 [expr {[dict get $values cf2.units] * [dict get $values cf2.unit_ff]}]
+    set cf3 [expr {[dict get $values cf3.units] * [dict get $values cf3.unit_ff]}]
     set total [expr {$cf1 + $cf2 + $cf3 + [dict get $values cp_ff] + [dict get $values cpar_hand_ff] + [dict get $values cq_ff]}]
     dict create \
         in [dict create coefficient [expr {(2.0 * $cf1 + [dict get $values ct1_ff]) / $total}] \

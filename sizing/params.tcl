@@ -6,6 +6,8 @@ set param(cf2.w_um) 12.03
 set param(cf2.l_um) 12.03
 set param(cf3.w_um) 12.29
 set param(cf3.l_um) 12.29
+set param(cf2.unit_ff) 296.70
+set param(cf3.unit_ff) 309.51
 set param(cf1.units) 4
 set param(cf2.units) 1
 set param(cf3.units) 2

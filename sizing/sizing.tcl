@@ -956,6 +956,10 @@ proc ::sizing::run {inputs devices} {
     dict set r cp_ff $cp
     dict set r sides $sides
     dict set r cp_side [dict get $sides cp]
+    foreach group {cf2 cf3} {
+        set groupSide [dict get $sides $group]
+        dict set r unit_ff $group [mimCap $devices nom $groupSide $groupSide]
+    }
 
     # drawn capacitors at one mim corner, with the plate wiring of the nominal
     # ones, which the mim corner leaves alone
@@ -1311,6 +1315,8 @@ proc ::sizing::paramsText {r} {
         cf2.l_um [format %.2f [dict get $r sides cf2]] \
         cf3.w_um [format %.2f [dict get $r sides cf3]] \
         cf3.l_um [format %.2f [dict get $r sides cf3]] \
+        cf2.unit_ff [format %.2f [dict get $r unit_ff cf2]] \
+        cf3.unit_ff [format %.2f [dict get $r unit_ff cf3]] \
         cf1.units [dict get $r units cf1] \
         cf2.units [dict get $r units cf2] \
         cf3.units [dict get $r units cf3] \

@@ -2,6 +2,8 @@ set param(u_ff) 300.00
 set param(cf1.units) 4
 set param(cf2.units) 1
 set param(cf3.units) 2
+set param(cf2.unit_ff) 300.00
+set param(cf3.unit_ff) 300.00
 set param(cpar_hand_ff) 66.48
 set param(ct1_ff) 19.89
 set param(ct2_ff) 7.97
