@@ -131,11 +131,12 @@ Areas and wiring capacitance are signoff's, the on-resistance is
      - 12.4 fF
      - none
    * - mim_array_test (6 by 6 units)
-     - 8505.3 um2
-     - 606.2 fF
-     - Cf1 1260.7 fF against 1200.5 fF by hand, one unit 313.9 fF against
-       300.1 fF, ratio 1.05; bottom plates of Cf1 55.3 fF and top plates
-       43.7 fF to everything else
+     - 9375.4 um2
+     - not read for the split array
+     - Cf1 1257.3 fF against 1200.5 fF by hand, ratio 1.047; the unit that
+       the bench reads 310.6 fF against 300.1 fF, ratio 1.035; bottom plates
+       of Cf1 69.2 fF and top plates 61.1 fF to everything else (split
+       array, ``make mim-cap`` in .ci/run on commit 7558815)
 
 The extracted units read about 5 % above the kit's area and perimeter
 figure. The excess is a coupling capacitor that Magic puts between the top

@@ -128,8 +128,9 @@ as follows.
      - no
      - The corners below stay within about 1 % of the ideal values with
        u = 300 fF, and a larger unit would resize the switches and drivers
-       against the settle and power rows. The block covers 11,885 um2 of the
-       15,000 um2 row (signoff's area figure on the same layout).
+       against the settle and power rows. The block covers 11,874 um2 of the
+       15,000 um2 row (signoff's area figure in .ci/run on commit
+       7558815).
 
 The sizing takes five figures from ``make cap-table``: the numerators of the
 three paths less their own groups (x_in 85.38 fF, x_l1 28.83 fF, x_l2
