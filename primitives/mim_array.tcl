@@ -91,6 +91,13 @@ proc mim_array::half_row {slots columns j half} {
     return [lsort -integer -decreasing -index 0 $units]
 }
 
+# a horizontal line of half width reach at y, over every x it must join
+proc mim_array::line {layer reach y xs} {
+    set xs [lsort -real $xs]
+    draw::rect $layer [expr {[lindex $xs 0] - $reach}] [expr {$y - $reach}] \
+        [expr {[lindex $xs end] + $reach}] [expr {$y + $reach}]
+}
+
 proc mim_array::centroids {map} {
     lassign [slots $map] columns rows slots
     set sums [dict create]
@@ -241,9 +248,7 @@ proc mim_array::draw {name} {
                 set target [dict get $spines top $net]
                 draw::via4 $target $y
                 dict lappend extent top,$net $y
-                set ends [lsort -real [list $x $target [dict get $far $half]]]
-                draw::rect metal5 [expr {[lindex $ends 0] - 0.8}] [expr {$y - 0.8}] \
-                    [expr {[lindex $ends end] + 0.8}] [expr {$y + 0.8}]
+                line metal5 0.8 $y [list $x $target [dict get $far $half]]
 
                 # bottom plate; a cp bottom goes to the dummy column of its own half
                 set net [net $group $half bottom]
@@ -259,9 +264,7 @@ proc mim_array::draw {name} {
                     draw::via2 $target $y
                     dict lappend extent bottom,$net $y
                 }
-                set ends [lsort -real [list $via $target [dict get $far $half]]]
-                draw::rect metal2 [expr {[lindex $ends 0] - 0.3}] [expr {$y - 0.3}] \
-                    [expr {[lindex $ends end] + 0.3}] [expr {$y + 0.3}]
+                line metal2 0.3 $y [list $via $target [dict get $far $half]]
             }
         }
     }

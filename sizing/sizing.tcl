@@ -956,10 +956,6 @@ proc ::sizing::run {inputs devices} {
     dict set r cp_ff $cp
     dict set r sides $sides
     dict set r cp_side [dict get $sides cp]
-    foreach group {cf2 cf3} {
-        set groupSide [dict get $sides $group]
-        dict set r unit_ff $group [mimCap $devices nom $groupSide $groupSide]
-    }
 
     # drawn capacitors at one mim corner, with the plate wiring of the nominal
     # ones, which the mim corner leaves alone
@@ -972,6 +968,9 @@ proc ::sizing::run {inputs devices} {
             dict set drawn $corner $group [expr {[dict get $units $group] * [mimCap $devices $corner $groupSide $groupSide]}]
         }
         dict set drawn $corner cp [mimCap $devices $corner [dict get $sides cp] [dict get $sides cp]]
+    }
+    foreach group {cf2 cf3} {
+        dict set r unit_ff $group [expr {[dict get $drawn nom $group] / [dict get $units $group]}]
     }
     set groups [dict create]
     foreach corner {nom high low} {
