@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap first-look first-look-extracted cpar cap-table solver-check check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table solver-check check-layout signoff test clean
 
 all: layouts netlists
 
@@ -58,6 +58,12 @@ ron: extracted
 mim-cap: extracted
 	tclsh benches/mim_cap.tcl
 
+phasegen:
+	tclsh benches/phasegen.tcl
+
+phasegen-icarus:
+	tclsh models/phasegen_icarus.tcl -dir build/phasegen_icarus
+
 first-look: netlists
 	tclsh benches/first_look.tcl
 
@@ -96,7 +102,7 @@ signoff: layouts netlists
 
 test: extracted
 	tclsh tests/all.tcl
-	$(MAKE) --no-print-directory check-layout ron mim-cap first-look
+	$(MAKE) --no-print-directory check-layout ron mim-cap phasegen phasegen-icarus first-look
 	$(MAKE) --no-print-directory -j$(JOBS) first-look-corners
 	$(MAKE) --no-print-directory cap-table signoff
 

@@ -1,9 +1,10 @@
 summer first look: held sum and gate overlap over three cycles at one corner
 
-* first_look.tcl lays the corner's models, a copy of the netlist and the drive of one path in the run folder
+* first_look.tcl lays the corner's models, a copy of the netlist, the phase generator and the drive of one path in the run folder
 * the models set vdd and the temperature of the corner
 .include models.spice
 .include summer.spice
+.include phasegen.spice
 .include drive.spice
 
 .options reltol=1e-4
@@ -29,11 +30,8 @@ rl1n l1n_src l1n 1k
 rl2p l2p_src l2p 1k
 rl2n l2n_src l2n 1k
 
-* phases, edges starting at 0, 170, 195, 205, 375 and 390 ns
-vph1 ph1 0 pulse(0 {vdd} 0 2n 2n 168n 400n)
-vph1d ph1d 0 pulse(0 {vdd} 0 2n 2n 193n 400n)
-vph2 ph2 0 pulse(0 {vdd} 205n 2n 2n 168n 400n)
-vph2d ph2d 0 pulse(0 {vdd} 205n 2n 2n 183n 400n)
+* phases from the generator at its default settings
+xgen ph1 ph2 ph1d ph2d phasegen
 
 * quantizer input
 cqp sump vss {cq}

@@ -2,6 +2,7 @@ namespace eval ::first_look {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable deck [file join $here first_look.spice]
+    variable generator [file join $root models phasegen.spice]
     variable corner tt
     variable paths {in l1 l2}
     variable drive 0.5
@@ -96,13 +97,19 @@ proc ::first_look::measure {netlist params folder corner} {
     variable deck
     variable paths
     variable polarities
+    variable generator
     set hands [hands $params]
     set models [::onepoint::header $corner]
+    if {![file isfile $generator]} {
+        error "no phase generator $generator"
+    }
+    set phases [::onepoint::readFile $generator]
     set runs [dict create]
     foreach path $paths {
         set both [dict create]
         foreach {polarity sign} $polarities {
-            set files [dict create models.spice $models drive.spice [driveText $path [dict get $hands cq_ff] $sign]]
+            set files [dict create models.spice $models phasegen.spice $phases \
+                drive.spice [driveText $path [dict get $hands cq_ff] $sign]]
             set figures [figures]
             dict set both $polarity [::onepoint::simulate $deck $netlist summer.spice \
                 [file join $folder $path $polarity] "" $figures $figures $files]

@@ -76,9 +76,15 @@ Findings
      - Neither ph1 nor ph1d may overlap ph2 or ph2d at the switch gates. The
        generator rejects a d delay that reaches the other pair.
      - benches/first_look.tcl fails on any overlap of the gate phases
-       inside the block (none at tt on the schematic). Not built yet: the
-       phase generator, its Icarus boundary cases and the overlap assertion
-       of the coefficient bench.
+       inside the block (none at tt on the schematic, and none at eight
+       corners on the extracted summer). models/phasegen.tcl refuses a
+       setting whose delayed phase reaches the other pair, and
+       tests/phasegen.test holds both sides of each boundary (ph2d delay
+       24 ns passes and 25 ns is refused at the defaults). ``make
+       phasegen-icarus`` runs the same boundaries in the Verilog model.
+       The plan's table puts ph2d 15 ns after ph2, not 25 ns, and the
+       generator keeps the two delays apart (page Phase generator). Not
+       built yet: the overlap assertion of the coefficient bench.
    * - R4
      - The kT/C noise of one cycle is 2kT/Cp, 191 uV rms at 300 fF and
        125 C, not the 96 uV of the rough form.

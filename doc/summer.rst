@@ -183,7 +183,10 @@ Corners
 ``make -j6 first-look-corners`` runs the extracted first look at eight
 corners, each path at +0.5 V and -0.5 V differential, with the model files
 that signoff includes for the process, resistor and capacitor corner. The bar
-is 0.5 % at tt and 2 % at the other seven.
+is 0.5 % at tt and 2 % at the other seven. The table was run with pulse
+sources on the phases. The phase generator has driven the first look since
+it replaced them, and at tt it moved each coefficient by less than 0.01 %
+(page Phase generator).
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +244,17 @@ The ratios a_in/(4 a_l2) and a_l1/a_l2 stay within 0.997 to 1.007 at every
 corner. ff devices with high capacitors and the other crossings are not run
 yet (release1:crossings). Every bar was met on the first layout of this kind,
 so no further attempt was needed.
+
+Power
+-----
+
+The power row is the current that the summer draws from its vdd pin at
+2.5 MHz. That current charges the nodes of the eleven phase inverters and
+the switch gates and wiring that they drive. The phase generator is a bench
+model outside the block. Its dac_bridge outputs are ideal sources with no
+supply pin, and they charge the inputs of the first inverters, so neither
+the generator's own current nor that charge is part of the power row. The
+power bench is not built yet.
 
 Solver and step
 ---------------

@@ -19,6 +19,8 @@ for battery-powered sensors.
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
 | `make mim-cap` | compares the capacitance of the extracted MiM array with the hand figure |
+| `make phasegen` | runs the phase generator alone for three periods and compares its eight edges and levels with its settings |
+| `make phasegen-icarus` | runs the behavioural Verilog model of the phase generator in Icarus for a fixed list of settings, both sides of each boundary among them, and compares it with the ngspice generator's edges and refusals |
 | `make first-look` | drives the summer schematic through three cycles at tt, each path at +0.5 V and -0.5 V, and compares both read points with the hand figures |
 | `make first-look-extracted` | the same on the extracted summer (about 1.5 minutes) |
 | `make first-look-corners` | the extracted first look at eight corners, with the process, resistor and capacitor corners set as signoff sets them, each coefficient held within 0.5 % of 1, 0.25 and 0.25 at tt and within 2 % elsewhere (`-j` runs the corners side by side) |
@@ -40,7 +42,8 @@ signoff/pending, which CI prints.
 | Magic 8.3 | layout generators (Tcl) with the kit's sky130 device generators, extraction |
 | Netgen | LVS, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff |
-| ngspice 45 with XSPICE | benches and device characterisation; the extracted summer runs with the KLU solver (`.options klu`) |
+| ngspice 45 with XSPICE | benches and device characterisation; the extracted summer runs with the KLU solver (`.options klu`), and the phase generator is built from XSPICE digital models |
+| Icarus Verilog 13 (iverilog, vvp) | the behavioural model of the phase generator, and nothing else |
 | tclsh 8.6 with tcltest | hand sizing, netlister and tests |
 | make | builds |
 
@@ -57,12 +60,13 @@ committed.
 | primitives/ | tg_pair, guard_ring and mim_array generators in Magic Tcl, their SPICE templates and the netlister |
 | checks/ | layout presence check, which reads the GDS |
 | blocks/summer/ | the summer's layout generator and schematic template, with its phase drivers |
+| models/ | the phase generator: its XSPICE subcircuit, the Tcl that checks its settings and writes it, and its Verilog model with the Icarus testbench |
 | benches/ | ngspice decks and the Tcl that runs and judges them |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
 | doc/ | design review table and reports |
 
-sizing/params.tcl and sizing/devices.tcl are generated files, committed with
+sizing/params.tcl, sizing/devices.tcl and models/phasegen.spice are generated files, committed with
 their generators. The layout generators and the netlister read the same
 parameter file, so LVS holds the schematic and the layout to one set of
 sizes.
