@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table solver-check check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check check-layout signoff test clean
 
 all: layouts netlists
 
@@ -88,6 +88,24 @@ first-look-corner-%: extracted
 	tclsh benches/first_look.tcl -netlist build/extracted/summer.spice -corner $* -ideal yes -dir build/first_look_corners/$* \
 		> build/first_look_corners/$*/first_look.txt 2>&1; echo "$*: $$(tail -n 1 build/first_look_corners/$*/first_look.txt)"
 
+CROSSINGS = ss_low_3v0_m40 ss_low_3v0_125 ss_low_3v6_m40 ss_low_3v6_125 ff_high_3v0_m40 ff_high_3v0_125 ff_high_3v6_m40 ff_high_3v6_125
+
+.PHONY: crossings
+
+# the coef bench where transistors and passives are at opposite corners, outside make test
+crossings: $(CROSSINGS:%=crossing-%)
+	@for corner in $(CROSSINGS); do echo "$$corner: $$(tr '\n' ' ' < build/crossings/$$corner/coef.txt)"; done
+
+crossing-%: extracted
+	rm -rf build/crossings/$*
+	mkdir -p build/crossings/$*
+	tclsh benches/coef.tcl -netlist build/extracted/summer.spice -corner $* -dir build/crossings/$*/run \
+		> build/crossings/$*/coef.txt 2>&1 || true
+
+# the 1.5 us reference of the settle bench against a 3 us run, at the slow cold corner
+settle-accuracy: extracted
+	tclsh benches/settle.tcl -netlist build/extracted/summer.spice -corner ss_high_3v0_m40 -accuracy yes -dir build/settle_accuracy
+
 cap-table: extracted
 	tclsh benches/cap_table.tcl -netlist build/extracted/summer.spice -dir build/cap_table -sizing yes -inputs sizing/inputs.tcl
 
@@ -104,7 +122,7 @@ test: extracted
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory check-layout ron mim-cap phasegen phasegen-icarus first-look
 	$(MAKE) --no-print-directory -j$(JOBS) first-look-corners
-	$(MAKE) --no-print-directory cap-table signoff
+	$(MAKE) --no-print-directory cap-table settle-accuracy signoff
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@ namespace eval ::cap_table {
     variable mimCorner nom
     variable paths {in l1 l2}
     variable window 0.005
+    variable windowRange {0.85 1.0}
     variable inputTolerances {x_in_ff 0.5 x_l1_ff 0.5 x_l2_ff 0.5 y_ff 0.5 plate 0.0005}
     variable groups {
         cf1 {t1p b1p t1n b1n}
@@ -25,7 +26,7 @@ namespace eval ::cap_table {
 }
 
 source [file join $::cap_table::here onepoint.tcl]
-source [file join $::cap_table::here first_look.tcl]
+source [file join $::cap_table::here coef.tcl]
 source [file join $::cap_table::root sizing sizing.tcl]
 
 # statements of a netlist
@@ -622,37 +623,62 @@ proc ::cap_table::decompositionText {figures} {
     return [join $lines \n]
 }
 
-# comparison with the first look
-proc ::cap_table::firstLook {netlist params folder} {
+# comparison with the coef bench at tt
+proc ::cap_table::coefRead {netlist params folder} {
     variable paths
-
-    # the first look takes its corner as a fourth argument once it runs corners, and tt is read here
-    set arguments [list $netlist $params $folder]
-    if {[llength [info args ::first_look::measure]] > 3} {
-        lappend arguments tt
+    lassign [::coef::measure $netlist [::onepoint::header tt] $folder 1 $params] values faults
+    if {[llength $faults]} {
+        error "the coef bench failed: [join $faults {, }]"
     }
-    lassign [::first_look::measure {*}$arguments] hands runs
-    set values [dict create]
-    foreach row [::first_look::rows $hands $runs] {
-        if {[dict get $row kind] eq "coefficient"} {
-            dict set values [dict get $row path] [dict get $row value]
-        }
-    }
+    set read [dict create]
     foreach path $paths {
-        if {![dict exists $values $path]} {
-            error "the first look read no a_$path"
+        if {![dict exists $values a_$path]} {
+            error "the coef bench read no a_$path"
         }
+        dict set read $path [dict get $values a_$path]
     }
-    return $values
+    dict set read window [dict get $values l2_window_gain]
+    return $read
 }
 
-proc ::cap_table::compare {table firstLook} {
+# l2 stepped in the decision window reaches the island through Cf3 while the
+# bottom plates of Cf1 and Cf2 float; with those plates open the table gives
+# an upper bound, and their own capacitance to fixed nets can only lower the
+# gain, which the table does not list
+proc ::cap_table::windowBound {figures} {
+    set rest [expr {[dict get $figures table_total_ff] - [dict get $figures table_g_cf1_ff]
+        - [dict get $figures table_g_cf2_ff]}]
+    expr {[dict get $figures table_n_l2_ff] / $rest}
+}
+
+proc ::cap_table::judgeWindow {bound read} {
+    variable windowRange
+    lassign $windowRange low high
+    if {![::onepoint::isPositive $read] || ![::onepoint::isPositive $bound]} {
+        return [list "" fail]
+    }
+    set ratio [expr {double($read) / $bound}]
+    list $ratio [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]
+}
+
+proc ::cap_table::windowText {bound read} {
+    variable windowRange
+    lassign [judgeWindow $bound $read] ratio outcome
+    set verdict [expr {$outcome eq "pass" ? "PASS" : "FAIL"}]
+    if {$ratio eq ""} {
+        return "cap_table: window gain $read from the coef bench against the bound $bound, not a positive figure, FAIL"
+    }
+    format "cap_table: window gain %.5f from the coef bench, %.5f the open-plate bound from the table, ratio %.3f, limit %.2f to %.2f, %s" \
+        $read $bound $ratio {*}$windowRange $verdict
+}
+
+proc ::cap_table::compare {table coef} {
     variable paths
     variable window
     set rows {}
     foreach path $paths {
         set value [dict get $table $path]
-        set read [dict get $firstLook $path]
+        set read [dict get $coef $path]
         if {![::onepoint::isPositive $value] || ![::onepoint::isPositive $read]} {
             lappend rows [dict create path $path table $value read $read off "" outcome fail]
             continue
@@ -682,7 +708,7 @@ proc ::cap_table::worst {rows} {
 proc ::cap_table::compareTable {rows} {
     variable window
     set format "%-4s %-5s %10s %11s %9s %7s  %s"
-    set lines [list [format $format path figure table "first look" deviation limit result]]
+    set lines [list [format $format path figure table "coef" deviation limit result]]
     foreach row $rows {
         set off [dict get $row off]
         lappend lines [format $format [dict get $row path] a_[dict get $row path] \
@@ -712,7 +738,7 @@ proc ::cap_table::closing {rows} {
     } else {
         set how [format "%+.3f %%, limit %.1f %%" [expr {$off * 100}] [expr {$window * 100}]]
     }
-    format "cap_table: worst path %s, a_%s %.5f from the table and %.5f from the first look, %s, %s" \
+    format "cap_table: worst path %s, a_%s %.5f from the table and %.5f from the coef bench, %s, %s" \
         $path $path [dict get $row table] [dict get $row read] $how $verdict
 }
 
@@ -799,7 +825,7 @@ proc ::cap_table::build {netlist params devices} {
 }
 
 proc ::cap_table::usage {} {
-    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-devices FILE? ?-dir RUNDIR? ?-first-look yes|no? ?-sizing yes|no? ?-inputs FILE?"
+    puts stderr "usage: tclsh $::argv0 ?-netlist FILE? ?-params FILE? ?-devices FILE? ?-dir RUNDIR? ?-coef yes|no? ?-sizing yes|no? ?-inputs FILE?"
     exit 2
 }
 
@@ -810,7 +836,7 @@ proc ::cap_table::main {arguments} {
         -params [file join $root sizing params.tcl] \
         -devices [file join $root sizing devices.tcl] \
         -dir [file join $root build cap_table] \
-        -first-look yes \
+        -coef yes \
         -sizing no \
         -inputs ""]
     if {[llength $arguments] % 2} {
@@ -822,7 +848,7 @@ proc ::cap_table::main {arguments} {
         }
         dict set options $option $value
     }
-    set compare [dict get $options -first-look]
+    set compare [dict get $options -coef]
     set sizing [dict get $options -sizing]
     if {$compare ni {yes no} || $sizing ni {yes no}} {
         usage
@@ -855,22 +881,28 @@ proc ::cap_table::main {arguments} {
         set fresh [string match *PASS $stale]
     }
     if {$compare eq "no"} {
-        puts "cap_table: table only, first look not run"
+        puts "cap_table: table only, coef bench not run"
         exit [expr {!$fresh}]
     }
 
     if {[catch {
-        firstLook [dict get $options -netlist] [dict get $options -params] \
-            [file join [dict get $options -dir] first_look]
+        coefRead [dict get $options -netlist] [dict get $options -params] \
+            [file join [dict get $options -dir] coef]
     } read]} {
-        puts "cap_table: FAIL cannot run the first look: $read"
+        puts "cap_table: FAIL cannot run the coef bench: $read"
         exit 2
     }
     set rows [compare $coefficients $read]
     puts [compareTable $rows]
     set verdict [closing $rows]
     puts $verdict
-    exit [expr {[string match *PASS $verdict] && $fresh ? 0 : 1}]
+    set windowed 1
+    if {$sizing eq "yes"} {
+        set window [windowText [windowBound $figures] [dict get $read window]]
+        puts $window
+        set windowed [string match *PASS $window]
+    }
+    exit [expr {[string match *PASS $verdict] && $fresh && $windowed ? 0 : 1}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

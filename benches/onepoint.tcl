@@ -10,6 +10,13 @@ namespace eval ::onepoint {
         sf_3v0_125      {process sf res nom  cap nom  vdd 3.0 temp 125}
         fs_3v6_m40      {process fs res nom  cap nom  vdd 3.6 temp -40}
         ss_low_3v0_m40  {process ss res low  cap low  vdd 3.0 temp -40}
+        ss_low_3v0_125  {process ss res low  cap low  vdd 3.0 temp 125}
+        ss_low_3v6_m40  {process ss res low  cap low  vdd 3.6 temp -40}
+        ss_low_3v6_125  {process ss res low  cap low  vdd 3.6 temp 125}
+        ff_high_3v0_m40 {process ff res high cap high vdd 3.0 temp -40}
+        ff_high_3v0_125 {process ff res high cap high vdd 3.0 temp 125}
+        ff_high_3v6_m40 {process ff res high cap high vdd 3.6 temp -40}
+        ff_high_3v6_125 {process ff res high cap high vdd 3.6 temp 125}
     }
 }
 

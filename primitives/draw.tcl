@@ -27,6 +27,12 @@ proc draw::pin {name layer x1 y1 x2 y2 index {class inout}} {
     port use signal
 }
 
+# a net label that is not a port
+proc draw::net_label {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
 proc draw::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

@@ -13,7 +13,7 @@ proc cases {name} {
     file join $::casesDirectory $name
 }
 
-# run the bench on a case without the first look
+# run the bench on a case without the coef bench
 proc bench {args} {
     set command [list [info nameofexecutable] $::benchScript {*}$args << "" 2>@1]
     set channel [open |$command r]
@@ -31,11 +31,11 @@ proc bench {args} {
 }
 
 proc tableRun {name} {
-    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -first-look no
+    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -coef no
 }
 
 proc sizingRun {name} {
-    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -first-look no -sizing yes
+    bench -netlist [cases $name] -params [cases params.tcl] -devices [cases devices.tcl] -coef no -sizing yes
 }
 
 proc figures {run} {
@@ -66,10 +66,10 @@ proc parseText {text} {
 # a 10 um unit of the case figures
 set unit [expr {2.0 * 10 * 10 + 2.0 * 0.25 * (10 + 10) + 0.5}]
 
-set firstLook {in 1.0 l1 0.25 l2 0.25}
+set coefRead {in 1.0 l1 0.25 l2 0.25}
 
 proc verdict {table} {
-    ::cap_table::closing [::cap_table::compare $table $::firstLook]
+    ::cap_table::closing [::cap_table::compare $table $::coefRead]
 }
 
 testConstraint summerExtracted [file isfile $extracted]
@@ -137,34 +137,34 @@ test cap_table-2.3 {MiM values follow the mim,nom figures and are listed apart f
     }
 } -result {{t1p b1p mim 842.000 both} {sump b3p mim 421.000 both} {sump vss mim 210.500 both} {sump vss quantizer 50.000 both}}
 
-# comparison with the first look
+# comparison with the coef bench
 test cap_table-3.1 {0.499 % high and low passes} -body {
     list [verdict {in 1.00499 l1 0.25 l2 0.25}] [verdict {in 1.0 l1 0.2487525 l2 0.25}]
-} -result {{cap_table: worst path in, a_in 1.00499 from the table and 1.00000 from the first look, +0.499 %, limit 0.5 %, PASS} {cap_table: worst path l1, a_l1 0.24875 from the table and 0.25000 from the first look, -0.499 %, limit 0.5 %, PASS}}
+} -result {{cap_table: worst path in, a_in 1.00499 from the table and 1.00000 from the coef bench, +0.499 %, limit 0.5 %, PASS} {cap_table: worst path l1, a_l1 0.24875 from the table and 0.25000 from the coef bench, -0.499 %, limit 0.5 %, PASS}}
 
 test cap_table-3.2 {0.501 % high fails} -body {
     verdict {in 1.0 l1 0.25 l2 0.2512525}
-} -result {cap_table: worst path l2, a_l2 0.25125 from the table and 0.25000 from the first look, +0.501 %, limit 0.5 %, FAIL}
+} -result {cap_table: worst path l2, a_l2 0.25125 from the table and 0.25000 from the coef bench, +0.501 %, limit 0.5 %, FAIL}
 
 test cap_table-3.3 {0.501 % low fails} -body {
     verdict {in 0.99499 l1 0.25 l2 0.25}
-} -result {cap_table: worst path in, a_in 0.99499 from the table and 1.00000 from the first look, -0.501 %, limit 0.5 %, FAIL}
+} -result {cap_table: worst path in, a_in 0.99499 from the table and 1.00000 from the coef bench, -0.501 %, limit 0.5 %, FAIL}
 
 test cap_table-3.4 {the worst path is named whichever row comes first} -body {
-    set rows [::cap_table::compare {in 1.003 l1 0.2515 l2 0.25} $firstLook]
-    set reversed [::cap_table::compare {in 1.006 l1 0.2505 l2 0.25} $firstLook]
+    set rows [::cap_table::compare {in 1.003 l1 0.2515 l2 0.25} $coefRead]
+    set reversed [::cap_table::compare {in 1.006 l1 0.2505 l2 0.25} $coefRead]
     list [dict get [::cap_table::worst $rows] path] [dict get [::cap_table::worst [lreverse $rows]] path] \
         [dict get [::cap_table::worst $reversed] path] [dict get [::cap_table::worst [lreverse $reversed]] path]
 } -result {l1 l1 in in}
 
 test cap_table-3.5 {the closing line names the worst of two failing paths} -body {
     list [verdict {in 1.006 l1 0.25 l2 0.2525}] [verdict {in 1.01 l1 0.25 l2 0.2515}]
-} -result {{cap_table: worst path l2, a_l2 0.25250 from the table and 0.25000 from the first look, +1.000 %, limit 0.5 %, FAIL} {cap_table: worst path in, a_in 1.01000 from the table and 1.00000 from the first look, +1.000 %, limit 0.5 %, FAIL}}
+} -result {{cap_table: worst path l2, a_l2 0.25250 from the table and 0.25000 from the coef bench, +1.000 %, limit 0.5 %, FAIL} {cap_table: worst path in, a_in 1.01000 from the table and 1.00000 from the coef bench, +1.000 %, limit 0.5 %, FAIL}}
 
 test cap_table-3.6 {a coefficient of zero or below fails and is the worst} -body {
     list [verdict {in 1.02 l1 0.0 l2 0.25}] \
         [::cap_table::closing [::cap_table::compare {in 1.0 l1 0.25 l2 0.25} {in 1.02 l1 0.25 l2 -0.25}]]
-} -result {{cap_table: worst path l1, a_l1 0.00000 from the table and 0.25000 from the first look, not a positive coefficient, FAIL} {cap_table: worst path l2, a_l2 0.25000 from the table and -0.25000 from the first look, not a positive coefficient, FAIL}}
+} -result {{cap_table: worst path l1, a_l1 0.00000 from the table and 0.25000 from the coef bench, not a positive coefficient, FAIL} {cap_table: worst path l2, a_l2 0.25000 from the table and -0.25000 from the coef bench, not a positive coefficient, FAIL}}
 
 # inputs that cannot run
 test cap_table-4.1 {a missing netlist fails without judging} -body {
@@ -214,19 +214,19 @@ test cap_table-4.6 {unparsed C, X and other lines are refused} -body {
 } -result {{line 5 "Cw9 t1p vss 1f 2f": a capacitor takes two nodes and a value} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 l=10": no w=} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l=0": l=0 is not a positive finite number} {line 5 "X9 t1p b1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10": a MiM takes two nodes} {line 5 "X9 t1p ph1d_on sump sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5": a transistor takes four nodes} {line 5 "X9 t1p ph1d_on sump vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5": no w=} {line 5 "X9 t1p ph1d_on sump vss nokit_nfet w=2 l=0.5": unknown model "nokit_nfet"} {line 5 "X9 t1p b1p": unknown model "b1p"} {line 5 "X9 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l": "l" is not a parameter} {line 5 "Rw9 t1p sump 10": a resistor joins t1p and sump} {line 5 "M9 t1p ph1d_on sump vss nmos": not a capacitor, resistor or known device}}
 
 test cap_table-4.7 {a missing devices file fails without judging} -body {
-    set run [bench -netlist [cases symmetric.spice] -params [cases params.tcl] -devices [cases absent.tcl] -first-look no]
+    set run [bench -netlist [cases symmetric.spice] -params [cases params.tcl] -devices [cases absent.tcl] -coef no]
     list [dict get $run status] [dict get $run closing]
 } -match glob -result {2 {cap_table: FAIL cannot run: devices file */absent.tcl does not exist}}
 
 test cap_table-4.8 {an unknown option is refused} -body {
-    set run [bench -first-look maybe]
+    set run [bench -coef maybe]
     list [dict get $run status] [string match usage:* [dict get $run closing]]
 } -result {2 1}
 
 # extracted summer
-# the first look takes minutes, so make cap-table holds the comparison and this run the table alone.
+# the coef bench takes a quarter of a minute, and make cap-table holds the comparison, so this run is the table alone.
 test cap_table-5.1 {the extracted summer gives a table, three positive coefficients and the decomposition} -constraints summerExtracted -body {
-    set run [bench -netlist $extracted -first-look no -sizing yes]
+    set run [bench -netlist $extracted -coef no -sizing yes]
     set nets {}
     set coefficients {}
     foreach line [split [dict get $run output] \n] {
@@ -287,7 +287,7 @@ test cap_table-6.4 {a transistor without a length is refused} -body {
 test cap_table-7.1 {the decomposition of a hand case} -body {
     set run [sizingRun decomposition.spice]
     list [dict get $run status] [figures $run] [dict get $run closing]
-} -result {0 {table_total_ff 1784.260 table_n_in_ff 1710.840 table_n_l1_ff 432.420 table_n_l2_ff 431.630 table_g_cf1_ff 850.420 table_g_cf2_ff 214.710 table_g_cf3_ff 433.630 table_m_cf1_ff 842.000 table_m_cf2_ff 210.500 table_m_cf3_ff 421.000 table_m_cp_ff 210.500 table_plate_cf1 0.01000 table_plate_cf2 0.02000 table_plate_cf3 0.03000 table_plate 0.02000 table_x_in_ff 10.000 table_x_l1_ff 3.000 table_x_l2_ff -2.000 table_y_ff 70.790} {cap_table: table only, first look not run}}
+} -result {0 {table_total_ff 1784.260 table_n_in_ff 1710.840 table_n_l1_ff 432.420 table_n_l2_ff 431.630 table_g_cf1_ff 850.420 table_g_cf2_ff 214.710 table_g_cf3_ff 433.630 table_m_cf1_ff 842.000 table_m_cf2_ff 210.500 table_m_cf3_ff 421.000 table_m_cp_ff 210.500 table_plate_cf1 0.01000 table_plate_cf2 0.02000 table_plate_cf3 0.03000 table_plate 0.02000 table_x_in_ff 10.000 table_x_l1_ff 3.000 table_x_l2_ff -2.000 table_y_ff 70.790} {cap_table: table only, coef bench not run}}
 
 test cap_table-7.2 {group figures are the mean of unequal halves} -body {
     set figures [figures [sizingRun unequal.spice]]
@@ -351,5 +351,28 @@ test cap_table-8.4 {a missing inputs file, a missing input and a garbled one are
         [catch {::cap_table::staleRows $::madeFigures [inputsFile garbled.tcl x_in_ff 8#5]} three] \
         [string match {*input(table.x_in_ff) in * is "8#5", not a number} $three]
 } -match glob -result {1 {no sizing inputs */absent.tcl} 1 1 1 1}
+
+# window gain against the open-plate bound
+test cap_table-9.1 {the open-plate bound is the l2 numerator over the island without Cf1 and Cf2} -body {
+    format %.5f [::cap_table::windowBound {table_total_ff 2600.0 table_g_cf1_ff 1250.0 table_g_cf2_ff 310.0 table_n_l2_ff 650.0}]
+} -result 0.62500
+
+test cap_table-9.2 {a reading just inside either end of the range passes} -body {
+    lmap pair [list [::cap_table::judgeWindow 0.6 [expr {0.6 * 0.851}]] [::cap_table::judgeWindow 0.6 [expr {0.6 * 0.999}]]] {
+        list [format %.3f [lindex $pair 0]] [lindex $pair 1]
+    }
+} -result {{0.851 pass} {0.999 pass}}
+
+test cap_table-9.3 {a reading just past either end of the range fails} -body {
+    list [lindex [::cap_table::judgeWindow 0.6 [expr {0.6 * 0.849}]] 1] [lindex [::cap_table::judgeWindow 0.6 [expr {0.6 * 1.001}]] 1]
+} -result {fail fail}
+
+test cap_table-9.4 {a reading at half the bound or of the wrong sign fails} -body {
+    list [lindex [::cap_table::judgeWindow 0.6 0.3] 1] [::cap_table::judgeWindow 0.6 -0.58] [::cap_table::judgeWindow 0.6 abc]
+} -result {fail {{} fail} {{} fail}}
+
+test cap_table-9.5 {the window line names both figures and the verdict} -body {
+    list [::cap_table::windowText 0.62983 0.58570] [::cap_table::windowText 0.62983 nan]
+} -result {{cap_table: window gain 0.58570 from the coef bench, 0.62983 the open-plate bound from the table, ratio 0.930, limit 0.85 to 1.00, PASS} {cap_table: window gain nan from the coef bench against the bound 0.62983, not a positive figure, FAIL}}
 
 cleanupTests

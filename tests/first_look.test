@@ -178,7 +178,7 @@ test first_look-6.6 {an unknown corner fails before any simulation} -body {
     file delete -force $folder
     set run [bench -netlist [cases stub.spice] -params [cases params.tcl] -dir $folder -corner ss]
     list [dict get $run status] [dict get $run closing] [file exists $folder]
-} -result {2 {first_look: FAIL cannot run: unknown corner "ss", the corners are tt, ss_high_3v0_m40, ss_high_3v0_125, ff_low_3v6_m40, ff_low_3v6_125, sf_3v0_125, fs_3v6_m40, ss_low_3v0_m40} 0}
+} -result {2 {first_look: FAIL cannot run: unknown corner "ss", the corners are tt, ss_high_3v0_m40, ss_high_3v0_125, ff_low_3v6_m40, ff_low_3v6_125, sf_3v0_125, fs_3v6_m40, ss_low_3v0_m40, ss_low_3v0_125, ss_low_3v6_m40, ss_low_3v6_125, ff_high_3v0_m40, ff_high_3v0_125, ff_high_3v6_m40, ff_high_3v6_125} 0}
 
 test first_look-6.7 {ideal rows of an unknown corner are refused} -body {
     ::first_look::idealRows [madeRuns] nokit
@@ -239,7 +239,7 @@ test first_look-9.6 {at ss_high_3v0_m40 a coefficient 2.01 % below the ideal fai
 
 test first_look-9.7 {every other corner takes the 2 % bar} -body {
     lmap corner [dict keys $::onepoint::corners] {::first_look::bar $corner}
-} -result {0.005 0.02 0.02 0.02 0.02 0.02 0.02 0.02}
+} -result {0.005 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02}
 
 test first_look-9.8 {failing coefficients are named the furthest first in either order of the rows} -body {
     set runs [madeRuns in [madeRun 1.008 0.05] l1 [madeRun 0.247 0.05] l2 [madeRun 0.2525 0.12]]

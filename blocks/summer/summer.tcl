@@ -15,7 +15,7 @@ namespace eval summer {
     # pair, by finger count; each keeps clear of the other nets' via1s
     variable columns {
         4 {ap 1.05 bp 1.85 bn 4.94 an 5.74 stub 3.34 landing 0.94}
-        2 {bp 0.585 bn 2.7 stub 1.74 landing 1.74}
+        2 {ap -0.12 bp 0.585 bn 2.7 an 3.42 stub 1.74 landing 1.74}
     }
 
     # switch row, left to right
@@ -130,6 +130,10 @@ proc summer::buses {} {
         set layer [expr {$net in $ctlb_buses ? "metal4" : "metal3"}]
         set y [bus_y $net]
         wire $layer 0.3 [expr {[lindex $xs 0] - 0.05}] $y [expr {[lindex $xs end] + 0.05}] $y
+
+        # the gate nets keep their names when a layout fails LVS, so that
+        # the benches can still probe them
+        draw::net_label $net $layer [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs 0] [expr {$y + 0.15}]
     }
 }
 
@@ -271,13 +275,21 @@ proc summer::switch_row {shapes left} {
 
         stub ${phase}_on [expr {$x + [lindex [dict get $shape centres] 0]}] [expr {$n_bottom - 0.32}]
         stub ${phase}_off [expr {$x + [dict get $column stub]}] [expr {$p_top + 0.32}]
+        lassign [track_span $shape $x] first last
+
+        # a single-finger pair has no room inside it for its a-side taps, so
+        # their tracks reach out to columns beside the pair
         foreach port {ap an bp bn} net [list $ap $an $bp $bn] {
             if {$net in $channel_nets} {
-                lappend taps [list $net [expr {$x + [dict get $column $port]}] [dict get $tracks $port]]
+                set at [expr {$x + [dict get $column $port]}]
+                set y [dict get $tracks $port]
+                if {$at < $first || $at > $last} {
+                    wire metal2 0.4 $at $y [expr {min(max($at, $first), $last)}] $y
+                }
+                lappend taps [list $net $at $y]
             }
         }
 
-        lassign [track_span $shape $x] first last
         if {$pending ne ""} {
             link {*}$pending $x [dict get $column landing]
             set pending {}

@@ -24,7 +24,9 @@ for battery-powered sensors.
 | `make first-look` | drives the summer schematic through three cycles at tt, each path at +0.5 V and -0.5 V, and compares both read points with the hand figures |
 | `make first-look-extracted` | the same on the extracted summer (about 1.5 minutes) |
 | `make first-look-corners` | the extracted first look at eight corners, with the process, resistor and capacitor corners set as signoff sets them, each coefficient held within 0.5 % of 1, 0.25 and 0.25 at tt and within 2 % elsewhere (`-j` runs the corners side by side) |
-| `make cap-table` | tabulates the capacitance of every island and top-plate net of the extracted summer, evaluates equation 5 from it and compares the result with the extracted first look at tt |
+| `make cap-table` | tabulates the capacitance of every island and top-plate net of the extracted summer, evaluates equation 5 from it and compares the result with the coef bench at tt |
+| `make settle-accuracy` | runs the settle bench's 1.5 us reference against a 3 us run at ss, 3.0 V, -40 C, and fails where they differ by more than 0.01 % |
+| `make crossings` | runs the coef bench where transistors and passives sit at opposite corners (ss with low and ff with high resistors and capacitors, 3.0 V and 3.6 V, -40 C and 125 C), outside make test (`-j` runs them side by side) |
 | `make cpar` | measures the island capacitance Cpar of the extracted summer |
 | `make solver-check` | times the input path of the extracted first look with the default solver at a 0.1 ns step and with KLU at a 1 ns step, and compares their a_in (about 4 minutes, outside make test) |
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
