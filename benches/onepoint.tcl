@@ -170,6 +170,10 @@ proc ::onepoint::header {name} {
 # and any further includes that files holds as name and text. models.spice takes the library
 # section corner, or with an empty corner it must come from files.
 proc ::onepoint::simulate {deck netlist includeName folder corner figures {signed {}} {files {}}} {
+    lindex [simulateAll [list [list $deck $netlist $includeName $folder $corner $figures $signed $files]]] 0
+}
+
+proc ::onepoint::prepare {deck netlist includeName folder corner files} {
     global env
     if {$corner eq ""} {
         if {![dict exists $files models.spice]} {
@@ -185,37 +189,66 @@ proc ::onepoint::simulate {deck netlist includeName folder corner figures {signe
         }
         dict set files models.spice ".lib \"$library\" $corner\n"
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
 
     file mkdir $folder
-    set log [file join $folder ngspice.log]
-    file delete $log
+    file delete [file join $folder ngspice.log]
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     file copy -force $netlist [file join $folder $includeName]
     file copy -force $deck [file join $folder deck.spice]
     dict for {name text} $files {
         writeFile [file join $folder $name] $text
     }
+}
+
+# several runs side by side, each a list of the arguments of simulate; each
+# ngspice keeps one thread, and the figures come back in the order given
+proc ::onepoint::simulateAll {runs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    foreach run $runs {
+        lassign $run deck netlist includeName folder corner figures signed files
+        prepare $deck $netlist $includeName $folder $corner $files
+    }
 
     # ngspice reads .spiceinit and the includes from the folder it starts in
+    set channels {}
     set start [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.spice > ngspice.log 2>@1} message]
-    cd $start
-    if {![file isfile $log]} {
-        error "ngspice wrote no $log: [string trim $message]"
-    }
-    set text [readFile $log]
-    if {$status} {
-        set line [complaint $text]
-        if {$line ne ""} {
-            set message $line
+    foreach run $runs {
+        cd [lindex $run 3]
+        set status [catch {open |[list ngspice -b deck.spice >& ngspice.log] w} channel]
+        cd $start
+        if {$status} {
+            foreach open $channels {
+                catch {close $open}
+            }
+            error "ngspice does not start: $channel"
         }
-        error "ngspice failed in $folder: [string trim $message]"
+        lappend channels $channel
     }
-    return [readLog $text $figures $signed]
+    set outcomes {}
+    foreach channel $channels {
+        lappend outcomes [catch {close $channel} message] $message
+    }
+
+    set results {}
+    foreach run $runs {status message} $outcomes {
+        lassign $run deck netlist includeName folder corner figures signed files
+        set log [file join $folder ngspice.log]
+        if {![file isfile $log]} {
+            error "ngspice wrote no $log: [string trim $message]"
+        }
+        set text [readFile $log]
+        if {$status} {
+            set line [complaint $text]
+            if {$line ne ""} {
+                set message $line
+            }
+            error "ngspice failed in $folder: [string trim $message]"
+        }
+        lappend results [readLog $text $figures $signed]
+    }
+    return $results
 }
 
 # judging

@@ -8,7 +8,7 @@ namespace eval ::settle {
     variable held -1.0
     variable stepped 1.0
     variable runs {
-        main      {settings {-width1 150 -width2 150} max_step 0.5}
+        main      {settings {-width1 150 -width2 150} max_step 2}
         reference {settings {-width1 1500 -width2 1500 -period 3060} max_step 10}
         longer    {settings {-width1 3000 -width2 3000 -period 6060} max_step 10}
     }
@@ -73,26 +73,29 @@ proc ::settle::errors {run reference} {
     return $values
 }
 
+# one run's arguments for ::onepoint::simulateAll
 proc ::settle::run {netlist header folder name cqFf} {
     variable deck
     variable runs
     set settings [::phasegen::settings [dict get $runs $name settings]]
     set files [dict create models.spice $header phasegen.spice [::phasegen::subckt $settings] \
         drive.spice [driveText $settings $cqFf [dict get $runs $name max_step]]]
-    ::onepoint::simulate $deck $netlist summer.spice [file join $folder $name] "" \
-        [figures] [figures] $files
+    list $deck $netlist summer.spice [file join $folder $name] "" [figures] [figures] $files
 }
 
-# the main run against the 1.5 us reference; with accuracy, the reference
-# against the 3 us run
+# the main run against the 1.5 us reference, side by side; with accuracy, the
+# reference against the 3 us run
 proc ::settle::measure {netlist header folder {pair {main reference}} {params ""}} {
     variable root
     if {$params eq ""} {
         set params [file join $root sizing params.tcl]
     }
     set cq [dict get [::onepoint::params $params {cq_ff}] cq_ff]
-    lassign $pair first second
-    errors [run $netlist $header $folder $first $cq] [run $netlist $header $folder $second $cq]
+    set both {}
+    foreach name $pair {
+        lappend both [run $netlist $header $folder $name $cq]
+    }
+    errors {*}[::onepoint::simulateAll $both]
 }
 
 # under signoff the corner comes from its header and netlist; alone, from -corner and -netlist

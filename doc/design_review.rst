@@ -43,8 +43,9 @@ Findings
        first-look-corners`` on ee23830 reads every coefficient within
        0.11 % of its ideal value at tt and within 1.04 % at eight corners.
        ``make cpar`` on ee23830 measures 256 fF a half, which stays a listed
-       miss (cpar-6.4) against the hand figure. Not built yet: the
-       coefficient bench at its 20 points.
+       miss (cpar-6.4) against the hand figure. The coef bench of the
+       sign-off holds all three rows at the 20 points (page Summer,
+       Sign-off benches).
    * - R2
      - The ph1d gates open after ph1 has floated the bottom plates and move
        the held value by +5 % to +9 %, past the 1.03 maximum when read
@@ -84,7 +85,8 @@ Findings
        phasegen-icarus`` runs the same boundaries in the Verilog model.
        The plan's table puts ph2d 15 ns after ph2, not 25 ns, and the
        generator keeps the two delays apart (page Phase generator). Not
-       built yet: the overlap assertion of the coefficient bench.
+       coef bench fails on any gate overlap on a 0.1 ns grid, and
+       tests/coef.test holds a case summer whose gates overlap.
    * - R4
      - The kT/C noise of one cycle is 2kT/Cp, 191 uV rms at 300 fF and
        125 C, not the 96 uV of the rough form.
@@ -100,7 +102,10 @@ Findings
      - medium
      - The settle bench prints the magnitude, runs with reltol 1e-5 or
        tighter, and shows its 1.5 us reference within 0.01 % of a 3 us run.
-     - Not built yet: the settle bench.
+     - benches/settle.tcl prints the magnitude, with reltol 1e-5.
+       ``make settle-accuracy`` holds the 1.5 us reference within 0.01 % of
+       a 3 us run at ss, 3.0 V, -40 C (0.0036 % at most), and the same run
+       at tt gave 0.0042 % at most.
    * - R6
      - A failing tcltest suite stops make before sign-off, or signoff is
        killed, and a CI that looks only for SIGNOFF FAIL passes.
@@ -115,7 +120,8 @@ Findings
        and the row could never fail.
      - low
      - The offset row is judged as 3 sigma over 40 mismatch samples.
-     - Not built yet: the coefficient bench with mismatch samples.
+     - signoff runs the coef bench over the 40 mismatch samples at tt, and
+       the offset row reads 0.263 mV (3 sigma) against 0.5 mV.
 
 Cases of the second review
 --------------------------
@@ -143,8 +149,8 @@ Cases of the second review
      - tests/sizing.test (equation 5 with Cq). The first look, the Cpar
        bench and the capacitance table load sump and sumn with Cq, and
        ``make -j6 first-look-corners`` on ee23830 reads the coefficients
-       with that load. Not built yet: the sign-off benches
-       with the Cq load (release1:benches).
+       with that load. The coef and settle benches load sump and sumn with
+       Cq.
    * - S2
      - After ph1 falls the bottoms of Cf1 and Cf2 float, so l2p reaches
        sump with a gain of Cf3/(Cf3 + Cp + Cpar + Cq), 0.667 in the sizing
@@ -152,8 +158,10 @@ Cases of the second review
      - medium
      - l2p and l2n must settle before ph1 falls and hold until ph1d falls.
        The sizing prints the window gain.
-     - Not built yet: a coefficient bench case that steps l2 inside the
-       window (release1:benches).
+     - The coef bench steps l2 by 0.5 V in the window of its seventh period
+       and reads a window gain of 0.586 at tt and 0.562 to 0.603 at the
+       crossings. ``make cap-table`` bounds it at 0.630 from the table,
+       with the Cf1 and Cf2 bottom plates taken as open.
    * - S3
      - The settle bench holds +1.0 V every cycle, so Cf1 starts half
        charged and the error reads up to three times low.
@@ -161,7 +169,9 @@ Cases of the second review
      - The settle bench holds the path at -1.0 V until settled, steps to
        +1.0 V before one ph2, and reads the first sum after it, in both the
        150 ns and the 1.5 us runs.
-     - Not built yet: the settle bench (release1:benches).
+     - benches/settle.tcl does this, with each path stepped in its own
+       period, and tests/settle.test holds a first-order case summer whose
+       errors match the exponential within 0.2 %.
 
 Review of the split array
 ------------------------

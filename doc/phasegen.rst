@@ -85,8 +85,8 @@ zero makes ph1d fall as ph2 rises. A closing gap below one step makes ph2d
 reach the next ph1, so that at the defaults a ph2d delay of 24 ns passes and
 25 ns, the whole time from the fall of ph2 to the next ph1, is refused. The
 rule applies to the generator's outputs. The gates inside the summer are
-held to it by the overlap check of the first look and, later, of the
-coefficient bench, because driver skew adds to what the generator gives.
+held to it by the overlap checks of the first look and of the coef bench,
+because driver skew adds to what the generator gives.
 
 Edge bench
 ----------

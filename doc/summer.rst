@@ -245,6 +245,306 @@ corner. ff devices with high capacitors and the other crossings are not run
 yet (release1:crossings). Every bar was met on the first layout of this kind,
 so no further attempt was needed.
 
+Sign-off benches
+----------------
+
+signoff runs two benches of the project on the extracted summer at each of
+its 20 points (five corners, 3.0 V and 3.6 V, -40 C and 125 C), and the coef
+bench also over the 40 mismatch samples at tt. Both are Tcl commands that
+write their decks around signoff's header and netlist. Every input comes
+through 1 kOhm, sump and sumn carry Cq (50 fF), and the phase generator
+drives the phases.
+
+benches/coef.tcl runs one transient of seven periods. In the first six each
+path in turn is at +0.5 V and -0.5 V differential with the others at vcm,
+and the sum is read 10 ns after ph1_on falls at the gates. The inputs change
+between the fall of ph1d and the rise of ph2, so each case is sampled once
+after one period of the previous case. With two periods for each case
+(``-cycles 2``) the coefficients at tt moved by less than 4e-6 and vos_in_mv
+by 0.1 uV, so one is enough. The coefficients are a = (V+ - V-) / 1.0 V, and
+vos_in_mv is the mean of the two input readings over a_in. The run fails on
+any overlap of the gate phases on a 0.1 ns grid, and on a read that falls
+outside its own period's window.
+
+In the seventh period l2 steps by 0.5 V inside the decision window, after the
+read point and before ph1d falls, and the bench prints the change of the sum
+over the step as l2_window_gain. It reads 0.586 at tt, against 0.667 in the
+sizing run with the hand island. ``make cap-table`` bounds it from the table
+by Cf3's numerator over the island without Cf1 and Cf2, 0.630, because the
+floating bottom plates of Cf1 and Cf2 can only lower it, and the reading
+must lie within 15 % below that bound (ratio 0.930). A disturbance on l2 in
+the window thus reaches the held sum at more than half its size, so l2p and
+l2n must settle before ph1 falls and hold until ph1d falls.
+
+benches/settle.tcl holds every path at -1.0 V, steps each in turn to +1.0 V
+between the fall of ph1d and the rise of ph2 of the second, third and fourth
+period, and reads the first sum after each step. The main run has active
+phases of 150 ns (``-width1 150 -width2 150`` at the 400 ns period) and a
+maximum step of 2 ns, and the reference has 1.5 us phases (period 3060 ns)
+and a maximum step of 10 ns, both with reltol 1e-5. Around the edges the
+solver's own error control takes steps of 0.2 ns to 1.5 ns in either run
+(a main run at tt with a 10 ns maximum), and a 0.5 ns maximum moved the sum
+after the step by 1e-4 % of the step. The figure is the
+magnitude of the difference over the reference's change across the step.
+``make settle-accuracy`` runs the reference against a 3 us run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - in
+     - l1
+     - l2
+   * - settle at tt (main against reference)
+     - 0.00038 %
+     - 0.0027 %
+     - 0.0032 %
+   * - reference against 3 us at tt
+     - 0.00031 %
+     - 0.0027 %
+     - 0.0042 %
+   * - reference against 3 us at ss, 3.0 V, -40 C
+     - 0.00026 %
+     - 0.0022 %
+     - 0.0036 %
+
+The main run and the two references differ by the same few thousandths of a
+percent, so the settle figure of the clean design is at the floor of the
+solver. By hand the slowest branch has a time constant of 3.2 ns at ss, and
+exp(-150 ns / 3.2 ns) is about 4e-21, far below that floor.
+
+Figures at the 20 points
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is signoff's spec table of the CI run on commit 35b7588 (two
+cores), each figure the worst of its row with where it fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - range
+   * - gain_in
+     - 0.97 to 1.03
+     - 0.99302
+     - ff, 3.6 V, 125 C
+     - 0.99302 to 1.0053
+   * - coef_l1
+     - 0.2425 to 0.2575
+     - 0.25143
+     - ss, 3.0 V, -40 C
+     - 0.24879 to 0.25143
+   * - coef_l2
+     - 0.2425 to 0.2575
+     - 0.24740
+     - ff, 3.6 V, 125 C
+     - 0.24740 to 0.25200
+   * - settle_in
+     - 0.1 %
+     - 0.00057 %
+     - sf, 3.0 V, 125 C
+     - 0.00006 % to 0.00057 %
+   * - settle_l1
+     - 0.1 %
+     - 0.0034 %
+     - sf, 3.0 V, 125 C
+     - 0.0016 % to 0.0034 %
+   * - settle_l2
+     - 0.1 %
+     - 0.0040 %
+     - ff, 3.6 V, -40 C
+     - 0.0026 % to 0.0040 %
+   * - mm_in (sigma/mean, 40 samples)
+     - 0.00333
+     - 0.000100
+     - tt
+     -
+   * - mm_l1
+     - 0.00333
+     - 0.000255
+     - tt
+     -
+   * - mm_l2
+     - 0.00333
+     - 0.000146
+     - tt
+     -
+   * - offset (stretch, 3 sigma, 40 samples)
+     - 0.5 mV
+     - 0.263 mV
+     - tt
+     -
+   * - offset_sys (stretch)
+     - 0.5 mV
+     - 0.168 mV
+     - ff, 3.6 V, 125 C
+     - 0.095 mV to 0.168 mV
+
+The settle figures of that run were made with a 0.5 ns maximum step in the
+main run, before it became 2 ns.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault of the specification is a patch in tests/faults/ that signoff
+plants in a copy of the project, with one [[fault]] entry for each row it
+must fail. signoff runs the row at all 20 points on the fault's own
+extraction, and the gate nets carry labels in the top cell, so that the coef
+bench can probe them when the layout fails LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row
+     - hand
+     - fault run, 20 points
+   * - cf2_two_units (Cf2 of two units, map of three rows of six)
+     - coef_l1
+     - 0.444
+     - 0.436 to 0.441
+   * - cf2_two_units
+     - gain_in
+     - 0.889
+     - 0.888 to 0.897
+   * - cf1_bottom_to_vip (layout only)
+     - gain_in
+     - 0.50
+     - 0.508 to 0.512
+   * - cf1_bottom_to_vip
+     - lvs
+     - fails
+     - fails, with two nfets and four nets more in the layout
+   * - summing_switches_tenth
+     - settle_in
+     - 0.84 % at ss, 3.0 V, -40 C
+     - 3.99 % there, worst 5.55 % at ss, 3.0 V, 125 C
+
+The hand figure of summing_switches_tenth is exp(-150 ns / tau) with the
+sizing's Cf1 summing branch at a tenth (``::sizing::branches`` on
+``::sizing::faultSizes``): tau is 31.4 ns at ss, 3.0 V, -40 C and 19.1 ns at
+tt, 3.3 V, 27 C. The settle bench on the fault's extraction (commit 35b7588
+with the patch) reads 3.99 % and 0.257 % there, which correspond to 46.6 ns
+and 25.2 ns, 1.5 and 1.3 times the hand tau. The sizing takes the rest of
+the island as stiff, while the fault slows every summing branch at once. A
+hand tau off by a factor of 2 would read 1.9 % at tt, seven times the
+measured figure. The fault also fails settle_l1 and settle_l2. Cf2 of two units
+needs nine units a half, so its patch draws the array in three rows of six
+with three lines a half row. The Cf1 fault moves the b1p and b1n taps of
+s1_bot to its input tracks and leaves the s1_cm drains off the plates.
+
+Crossings
+~~~~~~~~~
+
+``make -j4 crossings`` ran the coef bench once where transistors and
+passives sit at opposite corners (commit 35b7588, 40 s on four cores). Every
+figure stays well inside its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - a_in
+     - a_l1
+     - a_l2
+     - vos_in_mv
+     - l2_window_gain
+   * - ss, low, 3.0 V, -40 C
+     - 0.9929
+     - 0.2493
+     - 0.2476
+     - 0.124
+     - 0.562
+   * - ss, low, 3.0 V, 125 C
+     - 0.9931
+     - 0.2490
+     - 0.2472
+     - 0.137
+     - 0.563
+   * - ss, low, 3.6 V, -40 C
+     - 0.9936
+     - 0.2491
+     - 0.2473
+     - 0.151
+     - 0.568
+   * - ss, low, 3.6 V, 125 C
+     - 0.9927
+     - 0.2488
+     - 0.2472
+     - 0.165
+     - 0.567
+   * - ff, high, 3.0 V, -40 C
+     - 1.0052
+     - 0.2515
+     - 0.2523
+     - 0.098
+     - 0.603
+   * - ff, high, 3.0 V, 125 C
+     - 1.0050
+     - 0.2512
+     - 0.2521
+     - 0.106
+     - 0.601
+   * - ff, high, 3.6 V, -40 C
+     - 1.0056
+     - 0.2513
+     - 0.2521
+     - 0.116
+     - 0.603
+   * - ff, high, 3.6 V, 125 C
+     - 1.0048
+     - 0.2511
+     - 0.2521
+     - 0.129
+     - 0.603
+
+Run time
+~~~~~~~~
+
+The CI run of commit 35b7588, held to two cores of the machine with JOBS=2,
+took 44.4 minutes: about 10.5 minutes up to the sign-off (layouts,
+extraction, the test suites, the one-point comparisons and the first look at
+eight corners), 15.3 minutes of spec and 20.9 minutes of faults. The run
+times below come from the run folders of that CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - count
+     - core-minutes
+     - a run
+   * - coef, 20 points and 40 samples
+     - 60
+     - 14.9
+     - 14.9 s
+   * - settle, 20 points
+     - 20
+     - 15.4
+     - 46 s
+   * - cf2_two_units, coef_l1 and gain_in
+     - 2 x 20
+     - 26.9
+     - 40 s
+   * - cf1_bottom_to_vip, gain_in
+     - 20
+     - 11.4
+     - 34 s
+   * - summing_switches_tenth, settle_in
+     - 20
+     - 26.1
+     - 78 s
+
+In the fault phase several fault copies ran at once on the two cores, so the
+times of a run there include waiting for a core and overstate its own work. The slow
+settling of summing_switches_tenth also takes more steps. Since that run the
+settle bench starts its main run and its reference side by side, each
+ngspice with one thread, which took a point at tt from 44 s on one core to
+26 s on two (43 s of processor time either way).
+
 Power
 -----
 
