@@ -60,8 +60,8 @@ foreach case 1 2 3 4 5 6
     print sum_$case read_$case
 end
 
-* l2 stepped in the decision window of the seventh case
-let start = 7 * cycles * period
+* l2 stepped in the decision window of the sixth case, after its read
+let start = 6 * cycles * period
 meas tran t_fall when v($ph1_on)=$&half fall=1 td=$&start
 meas tran t_window when v($ph1d_on)=$&half fall=1 td=$&start
 let t_before = t_fall + 10n

@@ -38,15 +38,15 @@ proc ::coef::figures {} {
 
 # timing in ns from the generator's defaults: the inputs change between the
 # fall of ph1d and the rise of ph2, and the window step comes after the read
-# point of the seventh case
+# point of the sixth case, in the same decision window
 proc ::coef::timing {cycles} {
     variable windowDelay
     set edges [::phasegen::edges [::phasegen::settings {}]]
     set period [dict get $edges period]
     set change [expr {([lindex [dict get $edges ph1d] 1] + [lindex [dict get $edges ph2] 0]) / 2.0}]
-    set windowStep [expr {7 * $cycles * $period + [lindex [dict get $edges ph1] 1] + $windowDelay}]
+    set windowStep [expr {6 * $cycles * $period + [lindex [dict get $edges ph1] 1] + $windowDelay}]
     dict create period $period change $change windowStep $windowStep \
-        stop [expr {7 * $cycles * $period + $change}]
+        stop [expr {6 * $cycles * $period + $change}]
 }
 
 # one differential source pair, a value each case, held from the change
@@ -76,12 +76,12 @@ proc ::coef::driveText {cqFf cycles} {
             lassign $case name sign
             lappend values [expr {$name eq $path ? $sign * $drive : 0.0}]
         }
-        lappend values 0.0
         lassign [dict get $sources $path] plus minus
         set points [pwl $values $cycles $timing 0.5]
         if {$path eq "l2"} {
             set step [dict get $timing windowStep]
-            lappend points [format %gn $step] 0.0 [format %gn [expr {$step + 1}]] [expr {$windowDrive / 2.0}]
+            set last [lindex $points end]
+            lappend points [format %gn $step] $last [format %gn [expr {$step + 1}]] [expr {$last + $windowDrive / 2.0}]
         }
         set negated [lmap {time value} $points {list $time [expr {-$value}]}]
         append text "$plus ${path}p_src vcm pwl([join $points { }])\n"

@@ -158,7 +158,7 @@ Cases of the second review
      - medium
      - l2p and l2n must settle before ph1 falls and hold until ph1d falls.
        The sizing prints the window gain.
-     - The coef bench steps l2 by 0.5 V in the window of its seventh period
+     - The coef bench steps l2 by 0.5 V in the window of its sixth period
        and reads a window gain of 0.586 at tt and 0.562 to 0.603 at the
        crossings. ``make cap-table`` bounds it at 0.630 from the table,
        with the Cf1 and Cf2 bottom plates taken as open.
@@ -223,8 +223,11 @@ ee23830.
        (0.438 to 0.443, 0.885 to 0.893) still hold with trimmed units, and
        coef_l2 fails too (about 0.22).
      - medium
-     - Open. The fault patch must bring a map with a ninth unit a half.
-     - Not built yet: the fault (release1:fault:cf2_two_units).
+     - The fault patch brings a map of three rows of six, nine units a
+       half, and lets the array generator draw three lines a half row.
+     - The fault entries cf2_two_units_coef_l1 and cf2_two_units_gain_in.
+       The CI run on commit 35b7588 caught both, with coef_l1 at 0.436 to
+       0.441 and gain_in at 0.888 to 0.897 over the 20 points.
    * - C4
      - Nothing fails when a ratio leaves 4:1:1 while every coefficient stays
        in its 3 % window, for example after a 6 fF change of Ct2 (+1 % on

@@ -255,8 +255,8 @@ write their decks around signoff's header and netlist. Every input comes
 through 1 kOhm, sump and sumn carry Cq (50 fF), and the phase generator
 drives the phases.
 
-benches/coef.tcl runs one transient of seven periods. In the first six each
-path in turn is at +0.5 V and -0.5 V differential with the others at vcm,
+benches/coef.tcl runs one transient of six and a half periods. In each
+period one path is at +0.5 V or -0.5 V differential with the others at vcm,
 and the sum is read 10 ns after ph1_on falls at the gates. The inputs change
 between the fall of ph1d and the rise of ph2, so each case is sampled once
 after one period of the previous case. With two periods for each case
@@ -266,10 +266,13 @@ vos_in_mv is the mean of the two input readings over a_in. The run fails on
 any overlap of the gate phases on a 0.1 ns grid, and on a read that falls
 outside its own period's window.
 
-In the seventh period l2 steps by 0.5 V inside the decision window, after the
-read point and before ph1d falls, and the bench prints the change of the sum
-over the step as l2_window_gain. It reads 0.586 at tt, against 0.667 in the
-sizing run with the hand island. ``make cap-table`` bounds it from the table
+In the sixth period, after its read point and before ph1d falls, l2 steps
+by 0.5 V inside the decision window, and the bench prints the change of the
+sum over the step as l2_window_gain. Until commit 808c454 the step had a
+period of its own, and sharing the sixth shortens the run from 3000 ns to
+2600 ns. The coefficients at tt moved by less than 1.3e-6 and vos_in_mv by
+0.4 uV. The window gain reads 0.586 at tt, against 0.667 in the sizing run
+with the hand island. ``make cap-table`` bounds it from the table
 by Cf3's numerator over the island without Cf1 and Cf2, 0.630, because the
 floating bottom plates of Cf1 and Cf2 can only lower it, and the reading
 must lie within 15 % below that bound (ratio 0.930). A disturbance on l2 in
@@ -385,6 +388,41 @@ cores), each figure the worst of its row with where it fell.
 
 The settle figures of that run were made with a 0.5 ns maximum step in the
 main run, before it became 2 ns.
+
+Mismatch
+~~~~~~~~
+
+signoff runs the coef bench over 40 samples at tt, each with its own seed
+(``.option seed=1`` to ``seed=40``) and the kit's mismatch switch
+(MC_MM_SWITCH=1) in a header that includes the combined sky130 models again
+for that sample. The hand sizing takes every MiM unit as independent, with a
+sigma of 0.038 % a unit from the kit's figure, and none of the switches. The
+two agree within 10 %, so the MiM units carry the coefficient mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sizing (3 sigma / 3)
+     - 40 samples, sigma/mean
+     - limit
+   * - mm_in
+     - 9.3e-5
+     - 1.00e-4
+     - 3.33e-3
+   * - mm_l1
+     - 2.53e-4
+     - 2.55e-4
+     - 3.33e-3
+   * - mm_l2
+     - 1.63e-4
+     - 1.46e-4
+     - 3.33e-3
+
+The samples come from the CI run on commit 35b7588 and the sizing figures
+from ``tclsh sizing/sizing.tcl`` on the same commit. The offset of the same
+samples is 0.263 mV at 3 sigma about their mean, against the 0.5 mV stretch
+row, and its systematic part over the 20 points is 0.095 mV to 0.168 mV.
 
 Planted faults
 ~~~~~~~~~~~~~~

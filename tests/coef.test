@@ -160,23 +160,23 @@ test coef-1.1 {every source changes between the fall of ph1d and the rise of ph2
         lappend lists [lrange [times [dict get $points $name]] 0 end-2]
     }
     lsort -unique $lists
-} -result {{0 599.5n 600.5n 999.5n 1000.5n 1399.5n 1400.5n 1799.5n 1800.5n 2199.5n 2200.5n 2599.5n 2600.5n}}
+} -result {{0 599.5n 600.5n 999.5n 1000.5n 1399.5n 1400.5n 1799.5n 1800.5n 2199.5n 2200.5n}}
 
 test coef-1.2 {with two cycles a case lasts two periods} -body {
     lrange [times [dict get [sources [::coef::driveText 50.00 2]] vl2n]] 1 end
-} -result {999.5n 1000.5n 1799.5n 1800.5n 2599.5n 2600.5n 3399.5n 3400.5n 4199.5n 4200.5n 4999.5n 5000.5n 5786n 5787n}
+} -result {999.5n 1000.5n 1799.5n 1800.5n 2599.5n 2600.5n 3399.5n 3400.5n 4199.5n 4200.5n 4986n 4987n}
 
 test coef-1.3 {each path is driven to +0.5 V and -0.5 V in its own two cases and held at zero otherwise} -body {
     set points [sources [::coef::driveText 50.00 1]]
-    set reads {580 980 1380 1780 2180 2580 2980}
+    set reads {580 980 1380 1780 2180 2580}
     lmap name {vinp vl1p vl2p} {held [dict get $points $name] $reads}
-} -result {{0.25 -0.25 0.0 0.0 0.0 0.0 0.0} {0.0 0.0 0.25 -0.25 0.0 0.0 0.0} {0.0 0.0 0.0 0.0 0.25 -0.25 0.0}}
+} -result {{0.25 -0.25 0.0 0.0 0.0 0.0} {0.0 0.0 0.25 -0.25 0.0 0.0} {0.0 0.0 0.0 0.0 0.25 -0.25}}
 
-test coef-1.4 {l2 steps by 0.5 V after the read point of the seventh case and before ph1d falls} -body {
+test coef-1.4 {l2 steps by 0.5 V after the read point of the sixth case and before ph1d falls} -body {
     set one [lrange [dict get [sources [::coef::driveText 50.00 1]] vl2p] end-3 end]
     set two [lrange [dict get [sources [::coef::driveText 50.00 2]] vl2p] end-3 end]
     list $one $two
-} -result {{2986n 0.0 2987n 0.25} {5786n 0.0 5787n 0.25}}
+} -result {{2586n -0.25 2587n 0.0} {4986n -0.25 4987n 0.0}}
 
 test coef-1.5 {every n source is the negative of its p source, the window step included} -body {
     set points [sources [::coef::driveText 50.00 1]]
@@ -188,7 +188,7 @@ test coef-1.5 {every n source is the negative of its p source, the window step i
 
 test coef-1.6 {the drive sets the load, the period, the cycles, the stop and the window} -body {
     lsearch -all -inline [split [::coef::driveText 48.5 2] \n] .param*
-} -result {{.param cq=48.5f} {.param period=400n} {.param cycles=2} {.param stop=5800.0n} {.param window_step=5786n} {.param window_drive=0.5}}
+} -result {{.param cq=48.5f} {.param period=400n} {.param cycles=2} {.param stop=5000.0n} {.param window_step=4986n} {.param window_drive=0.5}}
 
 test coef-1.7 {the generator the deck includes has the edges the drive is timed against} -body {
     expr {[::onepoint::readFile $::coef::generator] eq [::phasegen::subckt [::phasegen::settings {}]]}
@@ -361,7 +361,7 @@ test coef-5.1 {a summer of ideal sources on the generator's phases reads back it
 test coef-5.2 {gate nodes where ph2_on rises 0.5 ns before ph1d_on falls fail on that pair alone} -body {
     set run [bench [signoffRun [cases gates.spice] [runFolder gates]]]
     list [dict get $run status] [dict get $run closing]
-} -result {1 {coef: FAIL gate overlap ph1d_on_ph2_on 4 ns}}
+} -result {1 {coef: FAIL gate overlap ph1d_on_ph2_on 3.5 ns}}
 
 test coef-5.3 {ph1d falling at 190 ns leaves the window step too close to the late read} -body {
     set run [bench [signoffRun [cases window.spice] [runFolder window]]]
