@@ -591,8 +591,51 @@ The power row is the current that the summer draws from its vdd pin at
 the switch gates and wiring that they drive. The phase generator is a bench
 model outside the block. Its dac_bridge outputs are ideal sources with no
 supply pin, and they charge the inputs of the first inverters, so neither
-the generator's own current nor that charge is part of the power row. The
-power bench is not built yet.
+the generator's own current nor that charge is part of the power row.
+
+benches/power.tcl measures it over 20 periods after the first 5, from the
+middle of a ph1 to the middle of a ph1 so that no edge is cut, with a 10 kHz
+sine of 1.0 V differential amplitude at the input and sines of 0.25 V at
+7 kHz and 13 kHz at l1 and l2, each through 1 kOhm. A current-controlled
+source charges a 1 F capacitor with the current of the vdd source, so the
+solver integrates the charge itself. The run uses reltol 5e-4 and a 50 ns
+maximum step, and ``tclsh benches/power.tcl -accuracy yes`` runs it against
+reltol 1e-5 and a 1 ns step and fails at a move of 1 % or more. The run fails
+unless the phases' period in the window is within 0.1 % of 400 ns.
+
+``signoff sim signoff/summer.toml power`` on commit 2a22ecf gave 6.03 uW to
+10.87 uW over the 20 points, the worst at ff, 3.6 V, 125 C, against the
+15 uW row. The hand figure is C VDD^2 fs over the nets that the sizing lists
+(``::sizing::phaseNets``: gates with their overlaps, driver drains and inputs
+and 5 fF of wiring a net). Each row below is ``tclsh benches/power.tcl
+-corner NAME -hand yes`` on the extracted summer of commit 808c454, whose
+layout 2a22ecf keeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - hand
+     - bench
+     - ratio
+   * - ff, 3.6 V, -40 C
+     - 8.77 uW (270.6 fF)
+     - 10.44 uW
+     - 1.19
+   * - ss, 3.0 V, -40 C
+     - 5.16 uW (229.3 fF)
+     - 6.03 uW
+     - 1.17
+   * - tt, 3.3 V, 27 C
+     - 7.10 uW (260.8 fF)
+     - 8.05 uW
+     - 1.13
+
+The bench fails the comparison outside a factor of 1.5 either way. A run at
+ff, 3.6 V, -40 C without the extracted capacitors of the 15 phase nets read
+6.89 uW (213 fF), so the wiring of the phase nets adds about 110 fF against
+the 35 fF that the sizing allows, and the devices with their crowbar current
+come to 0.90 of the hand figure.
 
 Solver and step
 ---------------
