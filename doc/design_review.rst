@@ -94,8 +94,10 @@ Findings
      - The sizing uses 2kT/Cp and prints the unit (1.10 pF) that the 100 uV
        stretch row would need. The row is expected to stay unmet.
      - tests/sizing.test (191 uV at 300 fF and 125 C, a case past the
-       limit). Not built yet: the noise bench against 2kT/Cp from the
-       extracted capacitances.
+       limit). benches/noise.tcl reads 127.7 uV to 182.0 uV over the 20
+       points and lies within 4 % above 2kT/Cp from the extracted
+       capacitances, because Ct1 and Ct2 take their own sample in ph2
+       (page Summer, Noise).
    * - R5
      - The settle figure of a clean design is the difference of two
        transients and can be negative, which fails a lone maximum at random.

@@ -637,6 +637,41 @@ ff, 3.6 V, -40 C without the extracted capacitors of the 15 phase nets read
 the 35 fF that the sizing allows, and the devices with their crowbar current
 come to 0.90 of the hand figure.
 
+Noise
+-----
+
+The input-referred kT/C noise of one cycle is about 2kT/Cp, because the
+island floats in ph1 and keeps its own kT/Cp a half on top of the charge
+sampled in ph2. benches/noise.tcl reaches it in three steps. Two short runs
+of the extracted summer with the phases held in ph2 and in ph1 give each
+switch's conductance from the operating point, and .noise of the held node.
+The kit's .noise of the switches read 0.655 to 0.830 of 4kT/g in power at the
+20 points, because a fully-on nfet_g5v0d10v5 gives negative thermal noise, so
+the bench prints that reading and does not use it. A reduced network of the
+island, with the extracted capacitances from the capacitance table and each
+switch and each 1 kOhm source as its resistance behind a gaussian source of
+4kTR (trrandom, which repeats for a seed), then runs 50 cycles with 40 ns
+phases and a 0.1 ns step, and the variance of the sum at the read point,
+over a_in, is vn_in_uv. A settled calculation of the same network, which
+uses no resistor value, and 2kT/Cp with Cp from the table stand beside it,
+and the bench fails if the run leaves the 3-sigma range of the settled
+figure for 50 reads (0.713 to 1.318) or the settled figure leaves 0.8 to 1.25
+of 2kT/Cp.
+
+``signoff sim signoff/summer.toml noise`` on the extracted summer of commit
+808c454 gave 127.7 uV to 182.0 uV over the
+20 points (worst at ff, 3.0 V, 125 C) against the 100 uV stretch row, which
+stays unmet as the sizing expected. At tt the run read 153.5 uV, the settled
+network 153.2 uV and 2kT/Cp 147.0 uV (Cp 383.7 fF). The settled network lies
+4 % above 2kT/Cp at every corner, because the top-plate capacitance to ground
+(Ct1, Ct2, about 85 fF a half) is in Cp but takes its own sample in ph2. On
+the ideal 4:1:2:1 island the settled calculation gives 191.4 uV at 300 fF and
+125 C, the sizing's figure. Runs of 1000 reads at a 0.05 ns, 0.1 ns and
+0.2 ns step read 153.8 uV, 149.0 uV and 151.6 uV (each within 3.4 uV), and
+with the full 400 ns timing 145.4 uV and 155.6 uV for two seeds. The reduced
+network leaves out signal dependence of the conductances, flicker noise,
+injection, and the device capacitance at corners other than tt.
+
 Solver and step
 ---------------
 

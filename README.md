@@ -32,8 +32,8 @@ for battery-powered sensors.
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
-describes it). It runs the project's coef, settle and power benches
-(benches/coef.tcl, benches/settle.tcl, benches/power.tcl) on the extracted
+describes it). It runs the project's coef, settle, power and noise benches
+(benches/coef.tcl, benches/settle.tcl, benches/power.tcl, benches/noise.tcl) on the extracted
 summer at every corner of the specification, and plants the faults listed in
 signoff/summer.toml in copies of the project. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
