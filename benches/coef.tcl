@@ -203,23 +203,7 @@ proc ::coef::main {arguments} {
         if {$cycles ni {1 2}} {
             error "-cycles takes 1 or 2, not \"$cycles\""
         }
-        if {[info exists env(SIGNOFF_DIR)] && ![dict exists $arguments -netlist] && ![dict exists $arguments -corner]} {
-            foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-                if {![info exists env($name)] || ![file isfile $env($name)]} {
-                    error "$name names no file"
-                }
-            }
-            set header [::onepoint::readFile $env(SIGNOFF_HEADER)]
-            set netlist $env(SIGNOFF_NETLIST)
-            set folder [file join $env(SIGNOFF_DIR) coef]
-        } else {
-            set header [::onepoint::header [dict get $options -corner]]
-            set netlist [dict get $options -netlist]
-            set folder [dict get $options -dir]
-            if {![file isfile $netlist]} {
-                error "no netlist $netlist"
-            }
-        }
+        lassign [::onepoint::benchInputs coef $arguments $options] header netlist folder
         lassign [measure $netlist $header $folder $cycles] values faults
         set text [report $values $faults]
         ::onepoint::writeFile [file join $folder report.txt] "$text\n"

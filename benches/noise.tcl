@@ -774,23 +774,7 @@ proc ::noise::main {arguments} {
         -dir [file join $root build noise]] $defaults]]
     if {[catch {
         set settings [settingsOf $options]
-        if {[info exists env(SIGNOFF_DIR)] && ![dict exists $arguments -netlist] && ![dict exists $arguments -corner]} {
-            foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-                if {![info exists env($name)] || ![file isfile $env($name)]} {
-                    error "$name names no file"
-                }
-            }
-            set header [::onepoint::readFile $env(SIGNOFF_HEADER)]
-            set netlist $env(SIGNOFF_NETLIST)
-            set folder [file join $env(SIGNOFF_DIR) noise]
-        } else {
-            set header [::onepoint::header [dict get $options -corner]]
-            set netlist [dict get $options -netlist]
-            set folder [dict get $options -dir]
-            if {![file isfile $netlist]} {
-                error "no netlist $netlist"
-            }
-        }
+        lassign [::onepoint::benchInputs noise $arguments $options] header netlist folder
         lassign [measure $netlist $header $folder $settings] values faults trap table
         set text [report $values $faults $trap]
         ::onepoint::writeFile [file join $folder report.txt] "$text\n\n$table\n"

@@ -251,6 +251,27 @@ proc ::onepoint::simulateAll {runs} {
     return $results
 }
 
+# the header, netlist and run folder of a command bench: signoff's when it
+# runs the bench, or the named corner and netlist when neither -netlist nor
+# -corner is given outside it
+proc ::onepoint::benchInputs {bench arguments options} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)] && ![dict exists $arguments -netlist] && ![dict exists $arguments -corner]} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            if {![info exists env($name)] || ![file isfile $env($name)]} {
+                error "$name names no file"
+            }
+        }
+        return [list [readFile $env(SIGNOFF_HEADER)] $env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) $bench] 1]
+    }
+    set netlist [dict get $options -netlist]
+    set header [header [dict get $options -corner]]
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    list $header $netlist [dict get $options -dir] 0
+}
+
 # judging
 # hands holds the hand figure of each judged figure; the other measured figures are only shown.
 proc ::onepoint::judge {hands measured} {

@@ -156,15 +156,8 @@ proc ::power::main {arguments} {
                 error "$option takes yes or no, not \"[dict get $options $option]\""
             }
         }
-        if {[info exists env(SIGNOFF_DIR)] && ![dict exists $arguments -netlist] && ![dict exists $arguments -corner]} {
-            foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-                if {![info exists env($name)] || ![file isfile $env($name)]} {
-                    error "$name names no file"
-                }
-            }
-            set header [::onepoint::readFile $env(SIGNOFF_HEADER)]
-            set netlist $env(SIGNOFF_NETLIST)
-            set folder [file join $env(SIGNOFF_DIR) power]
+        lassign [::onepoint::benchInputs power $arguments $options] header netlist folder underSignoff
+        if {$underSignoff} {
             if {[dict get $options -hand] eq "yes"} {
                 foreach name {SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
                     if {![info exists env($name)]} {
@@ -176,12 +169,6 @@ proc ::power::main {arguments} {
             }
         } else {
             set corner [::onepoint::corner [dict get $options -corner]]
-            set header [::onepoint::header [dict get $options -corner]]
-            set netlist [dict get $options -netlist]
-            set folder [dict get $options -dir]
-            if {![file isfile $netlist]} {
-                error "no netlist $netlist"
-            }
             set condition [condition [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
             set vdd [dict get $corner vdd]
         }

@@ -111,23 +111,7 @@ proc ::settle::main {arguments} {
         if {$accuracy ni {yes no}} {
             error "-accuracy takes yes or no, not \"$accuracy\""
         }
-        if {[info exists env(SIGNOFF_DIR)] && ![dict exists $arguments -netlist] && ![dict exists $arguments -corner]} {
-            foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-                if {![info exists env($name)] || ![file isfile $env($name)]} {
-                    error "$name names no file"
-                }
-            }
-            set header [::onepoint::readFile $env(SIGNOFF_HEADER)]
-            set netlist $env(SIGNOFF_NETLIST)
-            set folder [file join $env(SIGNOFF_DIR) settle]
-        } else {
-            set header [::onepoint::header [dict get $options -corner]]
-            set netlist [dict get $options -netlist]
-            set folder [dict get $options -dir]
-            if {![file isfile $netlist]} {
-                error "no netlist $netlist"
-            }
-        }
+        lassign [::onepoint::benchInputs settle $arguments $options] header netlist folder
         set pair [expr {$accuracy eq "yes" ? {reference longer} : {main reference}}]
         set values [measure $netlist $header $folder $pair]
     } message]} {
