@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt verilog-a check-layout signoff test clean
 
 all: layouts netlists
 
@@ -119,6 +119,13 @@ coef-tt: extracted
 	tclsh benches/coef.tcl -netlist build/extracted/summer.spice -corner tt -dir build/coef_tt/run > build/coef_tt/coef.txt \
 		|| { cat build/coef_tt/coef.txt; exit 1; }
 	cat build/coef_tt/coef.txt
+
+# the Verilog-A model compiled with OpenVAF and run through the coef bench against coef-tt, outside make test
+verilog-a: coef-tt
+	rm -f build/va/summer.osdi
+	mkdir -p build/va
+	openvaf views/summer.va -o build/va/summer.osdi
+	tclsh benches/verilog_a.tcl -osdi build/va/summer.osdi -reference build/coef_tt/coef.txt -dir build/va/run
 
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)

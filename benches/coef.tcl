@@ -161,7 +161,16 @@ proc ::coef::faults {measured {cycles 1}} {
     return $faults
 }
 
-proc ::coef::measure {netlist header folder cycles {params ""}} {
+# a compiled Verilog-A model must be loaded before ngspice parses the netlist, which a
+# pre_osdi command in a control block of any included file does
+proc ::coef::osdiText {osdi} {
+    if {![file isfile $osdi]} {
+        error "no OSDI library $osdi"
+    }
+    return ".control\npre_osdi [file normalize $osdi]\n.endc\n"
+}
+
+proc ::coef::measure {netlist header folder cycles {params ""} {osdi ""}} {
     variable deck
     variable generator
     variable root
@@ -172,8 +181,12 @@ proc ::coef::measure {netlist header folder cycles {params ""}} {
     if {![file isfile $generator]} {
         error "no phase generator $generator"
     }
+    set drive [driveText $cq $cycles]
+    if {$osdi ne ""} {
+        set drive [osdiText $osdi]$drive
+    }
     set files [dict create models.spice $header phasegen.spice [::onepoint::readFile $generator] \
-        drive.spice [driveText $cq $cycles]]
+        drive.spice $drive]
     set measured [::onepoint::simulate $deck $netlist summer.spice $folder "" [figures] [figures] $files]
     list [results $measured] [faults $measured $cycles] $measured
 }
@@ -191,20 +204,21 @@ proc ::coef::report {values faults} {
     join $lines \n
 }
 
-# under signoff the corner comes from its header and netlist; alone, from -corner and -netlist
+# under signoff the corner comes from its header and netlist; alone, from -corner and -netlist.
+# -osdi loads a compiled model that the netlist instances.
 proc ::coef::main {arguments} {
     variable root
     global env
     set options [::onepoint::options $arguments [dict create \
         -netlist [file join $root build extracted summer.spice] -corner tt \
-        -dir [file join $root build coef] -cycles 1]]
+        -dir [file join $root build coef] -cycles 1 -osdi ""]]
     if {[catch {
         set cycles [dict get $options -cycles]
         if {$cycles ni {1 2}} {
             error "-cycles takes 1 or 2, not \"$cycles\""
         }
         lassign [::onepoint::benchInputs coef $arguments $options] header netlist folder
-        lassign [measure $netlist $header $folder $cycles] values faults
+        lassign [measure $netlist $header $folder $cycles "" [dict get $options -osdi]] values faults
         set text [report $values $faults]
         ::onepoint::writeFile [file join $folder report.txt] "$text\n"
     } message]} {

@@ -1,0 +1,2 @@
+module summer_va(a, b);
+endmodule
