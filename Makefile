@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt check-layout signoff test clean
+.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt check-layout signoff test clean
 
 all: layouts netlists
 
@@ -32,6 +32,13 @@ build/gds/%.gds: $(PRIMITIVES) $(PARAMS)
 		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
 
 build/gds/summer.gds: blocks/summer/summer.tcl
+
+lef: build/lef/summer.lef
+
+build/lef/summer.lef: build/gds/summer.gds views/lef.tcl signoff/summer.toml
+	@mkdir -p build/lef build/log
+	$(MAGIC) views/lef.tcl < /dev/null > build/log/summer.lef.magic.log 2>&1 \
+		|| { tail -n 20 build/log/summer.lef.magic.log; exit 1; }
 
 build/spice/tg_pair_test.spice: primitives/tg_pair.spice primitives/tg_pair_test.spice primitives/netlist.tcl primitives/tg_pair.tcl $(PARAMS)
 	tclsh primitives/netlist.tcl -params $(PARAMS) -out $@ primitives/tg_pair.spice=s1_sum primitives/tg_pair_test.spice=s1_sum
@@ -123,7 +130,7 @@ coef-tt: extracted
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
 
-signoff: layouts netlists
+signoff: layouts netlists lef
 	signoff run signoff/summer.toml
 
 test: extracted

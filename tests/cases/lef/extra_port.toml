@@ -1,0 +1,4 @@
+[[cell]]
+name = "summer"
+layout = "build/gds/summer.gds"
+ports = "vdd vss vcm inp inn l1p l1n l2p l2n sump sumn ph1 ph2 ph1d ph2d vbias"
