@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt check-layout signoff test clean
+.PHONY: all layouts netlists extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt check-layout datasheet datasheet-doc signoff test clean
 
 all: layouts netlists
 
@@ -119,6 +119,26 @@ coef-tt: extracted
 	tclsh benches/coef.tcl -netlist build/extracted/summer.spice -corner tt -dir build/coef_tt/run > build/coef_tt/coef.txt \
 		|| { cat build/coef_tt/coef.txt; exit 1; }
 	cat build/coef_tt/coef.txt
+
+# the datasheet from this work tree's last sign-off, and the committed one from the CI run in the fixture
+DATASHEET_RUN ?= signoff run in this work tree on commit $(shell git rev-parse --short HEAD)
+DATASHEET_FIXTURE = tests/fixtures/signoff_6953b4a
+DATASHEET_FIXTURE_RUN = signoff run in CI on commit 6953b4a
+
+datasheet: layouts
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	klayout -zz -r views/layout_picture.py -rd gds=build/gds/summer.gds -rd out=build/datasheet/summer_layout.png
+	tclsh views/datasheet.tcl -table build/signoff/summer/spec/table.md -values build/signoff/summer/spec/values.csv \
+		-run "$(DATASHEET_RUN)" -out build/datasheet
+
+datasheet-doc: layouts
+	rm -rf build/datasheet_doc
+	mkdir -p build/datasheet_doc
+	klayout -zz -r views/layout_picture.py -rd gds=build/gds/summer.gds -rd out=build/datasheet_doc/summer_layout.png
+	tclsh views/datasheet.tcl -table $(DATASHEET_FIXTURE)/table.md -values $(DATASHEET_FIXTURE)/values.csv \
+		-run "$(DATASHEET_FIXTURE_RUN)" -out build/datasheet_doc
+	cp build/datasheet_doc/datasheet.md build/datasheet_doc/summer_layout.png build/datasheet_doc/summer_coefficients.png doc/
 
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
