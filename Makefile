@@ -131,7 +131,7 @@ coef-tt: extracted
 symbol: coef-tt
 	tclsh benches/symbol.tcl -dir build/symbol -reference build/coef_tt/coef.txt
 
-# the Verilog-A model compiled with OpenVAF and run through the coef bench against coef-tt, outside make test
+# the Verilog-A model compiled with OpenVAF and run through the coef bench against coef-tt
 verilog-a: coef-tt
 	rm -f build/va/summer.osdi
 	mkdir -p build/va
@@ -168,7 +168,8 @@ test: extracted
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory check-layout ron mim-cap phasegen phasegen-icarus first-look
 	$(MAKE) --no-print-directory -j$(JOBS) first-look-corners
-	$(MAKE) --no-print-directory cap-table settle-accuracy signoff
+	$(MAKE) --no-print-directory cap-table settle-accuracy symbol verilog-a signoff
+	$(MAKE) --no-print-directory datasheet
 
 clean:
 	rm -rf build

@@ -686,3 +686,204 @@ with three other simulations sharing the machine) took 297.4 s and 19.1 s,
 with a_in 1.0001210 and 1.0000940 (-2.7e-5, against a limit of 1e-4). The
 first look at the eight corners took 14.4 core-minutes with ngspice on the
 first split layout.
+
+Hand-over views
+---------------
+
+Four views let the summer be used without its sources. Each is checked in
+``make test``, and the figures below are from ``make symbol``,
+``make verilog-a`` and ``make lef`` on commit 7e9ac14 unless a figure names
+another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - check
+   * - xschem symbol
+     - views/summer.sym, used by views/summer_tb.sch
+     - ``make symbol``, a_in within 0.1 % of the coef bench at tt
+   * - LEF abstract
+     - views/summer.lef, written by views/lef.tcl
+     - signoff's lef and rebuilt checks
+   * - Verilog-A model
+     - views/summer.va
+     - ``make verilog-a``, each coefficient within 0.2 % of the coef bench
+       at tt
+   * - datasheet
+     - doc/datasheet.md, written by views/datasheet.tcl
+     - tests/datasheet.test rewrites it from the kept sign-off run
+
+``make coef-tt`` runs the coef bench on the extracted summer at tt (27 C,
+3.3 V) once, and the symbol and the model are compared with its figures.
+
+Symbol
+~~~~~~
+
+The symbol is of type primitive with the format ``@name @pinlist summer``,
+so xschem writes a call of the subcircuit summer in the port order of the
+schematic and looks for no summer.sch. Inputs are on the left, the summing
+nodes on the right, vdd and vcm on top, and vss and the phases below. The
+testbench holds the coef bench's input-path experiment: every input through
+1 kOhm, 50 fF on sump and sumn, the phase generator as a symbol stored in the
+schematic, and inp - inn at +0.5 V and then -0.5 V, read 10 ns after ph1_on
+falls. benches/symbol.tcl writes the corner's model file into the run folder,
+netlists the schematic with xschem in batch mode, checks the call of summer,
+runs ngspice on the extracted summer and checks that both reads fall in
+their windows. The testbench read a_in 0.9999054 against 0.9999065 from the
+coef bench (-0.00011 %), and the symbol step took 5 s.
+
+The testbench drives each input from its own source to ground at
+vdd/2 +- 0.25 V. With the input sources stacked on the vcm source and written
+after it in the netlist, the KLU transient of the extracted summer took
+22,048 Newton iterations over its first 3 ns against 50 in the other order.
+The coef bench does not meet this because its sources come before the
+supplies.
+
+LEF abstract
+~~~~~~~~~~~~
+
+views/lef.tcl reads the built GDS in Magic, takes the port order from the
+summer's entry in signoff/summer.toml, sets the class and use of each port
+and writes the abstract with ``lef write -hide``. Every piece of metal that
+is not a pin lies under an obstruction on its own layer. The abstract is
+CLASS BLOCK, 114.71 um by 103.43 um, with its origin at 17.75 um and
+3.33 um, and the same layout gives the same file byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - layer and edge
+     - direction and use
+   * - vdd
+     - metal1, left
+     - inout, power
+   * - vss
+     - metal1, bottom
+     - inout, ground
+   * - vcm
+     - metal4, bottom
+     - inout, signal
+   * - inp, inn, l1p, l1n, l2p, l2n, ph1, ph2, ph1d, ph2d
+     - metal4, bottom
+     - input, signal
+   * - sump, sumn
+     - metal5, left and right
+     - output, signal
+
+The bottom pins end 0.13 um inside the boundary, because the p-well reaches
+below the metal. vdd and vss are short metal1 pins at the edge, so a power
+grid of a placement must be routed to them. The abstract carries no timing
+view, and the GDS, which a placement also needs, is built by
+``make layouts`` and never committed. In a trial outside the project,
+OpenROAD read the abstract with sky130_fd_sc_hd's technology LEF, placed it
+and routed 13 signal nets to it with no DRC error. LibreLane itself was not
+run. Magic 8.3.629 did not return from ``port NAME make`` on this layout, so
+the script sets the ports from the labels that the layout generator draws.
+
+Verilog-A model
+~~~~~~~~~~~~~~~
+
+Each half of the model is the switched-capacitor network of the schematic,
+with the same phases, capacitors defined by their charge and switches that
+are smooth conductances of 250 Ohm on and 1 TOhm off around half of vdd.
+From the island total c_total (2.4 pF) the model sets Cf1 = a_in c_total / 2,
+Cf2 = a_l1 c_total / 2, Cf3 = a_l2 c_total, and Cp to the rest after cq,
+the load on each summing node that the coefficients assume. The sum is
+frozen when ph1 opens the bottom plates of Cf1 and Cf2. These plates carry a
+capacitance to vss that gives l2 the window gain l2_window_gain, and a window
+gain outside a_l2 to Cf3 over the island without Cf1 and Cf2 is refused. The
+offset sits on the reset level of sump and sumn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - source
+   * - a_in, a_l1, a_l2
+     - 0.9996176, 0.2502343, 0.2499287
+     - mean of the four tt points of gain_in, coef_l1 and coef_l2 in the
+       signoff run in CI on commit 6953b4a
+   * - vos_in_mv
+     - 0.127087
+     - mean of the four tt points of offset_sys, same run
+   * - vn_in_uv
+     - 154.2277
+     - mean of the four tt points of noise, same run
+   * - l2_window_gain
+     - 0.5858652
+     - the coef bench at tt
+   * - cq
+     - 50 fF
+     - the load of the benches
+
+``make verilog-a`` compiles the model with OpenVAF (0.4 s) and runs the coef
+bench on it through a wrapper, benches/summer_va.spice, that gives the coef
+bench the gate nets it probes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - extracted summer
+     - difference
+   * - a_in
+     - 0.9996178
+     - 0.9999065
+     - -0.0289 %
+   * - a_l1
+     - 0.2502342
+     - 0.2502697
+     - -0.0142 %
+   * - a_l2
+     - 0.2499284
+     - 0.2499004
+     - +0.0112 %
+   * - vos_in_mv
+     - 0.1269485
+     - 0.1252617
+     - +1.35 %
+   * - l2_window_gain
+     - 0.5858654
+     - 0.5858652
+     - 0.0000 %
+
+The differences of the coefficients are those of the tt mean from the point
+at 27 C and 3.3 V. The bench also reads every parameter back within 1 %. With
+a_in set to 0.9 the model read 0.8999993 and the bench failed at -9.99 %.
+
+ngspice gives an OSDI model no transient noise, so the kT/C noise of the
+model exists only in ``.noise``. A white source on each reset level behind a
+100 kHz low pass carries it, and with ph2 held the output noise of
+``.noise`` referred to the input read 154.17 uV against the parameter. That
+figure checks the model against its own transfer factor, not against an
+independent run. ``.noise`` does not run with KLU, so its deck uses the
+sparse solver. The model leaves out the delay of the phase drivers, the
+power from vdd, the signal-dependent injection, the top-plate capacitance to
+vss, real settling and the corners.
+
+OpenVAF refused ``$random`` and ``last_crossing``, crashed on
+``laplace_nd``, compiled ``@(cross)`` into a body that runs at every
+evaluation, gave wrong results with ``transition``, and compiled
+``absdelay`` into a library that stopped ngspice 45 with a segmentation
+fault, which is why the model is a charge network and not a sampled
+description.
+
+Datasheet
+~~~~~~~~~
+
+doc/datasheet.md and its two pictures are written by ``make datasheet-doc``
+from the tables of the signoff run in CI on commit 6953b4a, kept in
+tests/fixtures/signoff_6953b4a/. The layout and schematic of the summer have
+not changed since that run. views/datasheet.tcl reads the table, the values
+and the locked limits, and fails on a missing file, column or row, or on a
+value or status it cannot read. It judges no limit and copies the statuses of
+the sign-off. The picture of the layout is rendered by KLayout from the built
+GDS and the plot by gnuplot, and the text of the page is the same byte for
+byte from the same run, which tests/datasheet.test checks against the
+committed page. ``make test`` writes the datasheet of its own sign-off into
+build/datasheet/.

@@ -14,7 +14,7 @@ for battery-powered sensors.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into build/ and runs `signoff run signoff/summer.toml` |
-| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check, the one-point comparisons and the first look, and then the same sign-off |
+| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check, the one-point comparisons, the first look and the symbol's testbench and Verilog-A model against the coef bench at tt, then the same sign-off, and writes the datasheet from that sign-off into build/datasheet/ |
 | `make sizing` | reruns the hand sizing, which rewrites sizing/params.tcl |
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
@@ -30,6 +30,12 @@ for battery-powered sensors.
 | `make cpar` | measures the island capacitance Cpar of the extracted summer |
 | `make solver-check` | times the input path of the extracted first look with the default solver at a 0.1 ns step and with KLU at a 1 ns step, and compares their a_in (about 4 minutes, outside make test) |
 | `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
+| `make coef-tt` | runs the coef bench on the extracted summer at tt, the figures that the symbol's testbench and the Verilog-A model are compared with |
+| `make symbol` | netlists views/summer_tb.sch, which uses the symbol views/summer.sym, with xschem in batch mode, simulates it on the extracted summer at tt and holds its a_in within 0.1 % of `make coef-tt` |
+| `make lef` | writes the LEF abstract of the built summer with Magic into build/lef/, which signoff compares with views/summer.lef |
+| `make verilog-a` | compiles views/summer.va with OpenVAF and runs the coef bench on it, each coefficient within 0.2 % of `make coef-tt` |
+| `make datasheet` | writes the datasheet from the last sign-off in build/signoff/summer/spec/ into build/datasheet/, with the KLayout picture of the layout and the gnuplot plot of the coefficients |
+| `make datasheet-doc` | rewrites doc/datasheet.md and its pictures from the sign-off run kept in tests/fixtures/signoff_6953b4a/ |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
 describes it). It runs the project's coef, settle, power and noise benches
@@ -46,9 +52,12 @@ signoff/pending, which CI prints.
 | signoff | sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic 8.3 | layout generators (Tcl) with the kit's sky130 device generators, extraction |
 | Netgen | LVS, run by signoff |
-| KLayout | the kit's DRC deck, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and the picture of the layout in the datasheet |
 | ngspice 45 with XSPICE | benches and device characterisation; the extracted summer runs with the KLU solver (`.options klu`), and the phase generator is built from XSPICE digital models |
 | Icarus Verilog 13 (iverilog, vvp) | the behavioural model of the phase generator, and nothing else |
+| OpenVAF | compiles the Verilog-A model of the summer to an OSDI library for ngspice |
+| xschem | the symbol of the summer and the testbench schematic that uses it, netlisted in batch mode |
+| gnuplot (Debian's gnuplot-nox, which CI installs) | the plot of the coefficients over the corners in the datasheet |
 | tclsh 8.6 with tcltest | hand sizing, netlister and tests |
 | make | builds |
 
@@ -69,9 +78,10 @@ committed.
 | benches/ | ngspice decks and the Tcl that runs and judges them |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
-| doc/ | design review table and reports |
+| views/ | hand-over views of the summer (xschem symbol and testbench, LEF abstract, Verilog-A model) and the scripts that write the LEF and the datasheet |
+| doc/ | the datasheet (generated), design review table and reports |
 
-sizing/params.tcl, sizing/devices.tcl and models/phasegen.spice are generated files, committed with
-their generators. The layout generators and the netlister read the same
+sizing/params.tcl, sizing/devices.tcl, models/phasegen.spice, views/summer.lef and doc/datasheet.md with its two
+pictures are generated files, committed with their generators. The layout generators and the netlister read the same
 parameter file, so LVS holds the schematic and the layout to one set of
 sizes.
