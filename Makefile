@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt symbol verilog-a datasheet datasheet-doc check-layout signoff test clean
+.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt symbol verilog-a datasheet datasheet-doc check-layout loop signoff test clean
 
 all: layouts netlists
 
@@ -157,6 +157,10 @@ datasheet-doc: layouts
 	tclsh views/datasheet.tcl -table $(DATASHEET_FIXTURE)/table.md -values $(DATASHEET_FIXTURE)/values.csv \
 		-run "$(DATASHEET_FIXTURE_RUN)" -out build/datasheet_doc
 	cp build/datasheet_doc/datasheet.md build/datasheet_doc/summer_layout.png build/datasheet_doc/summer_coefficients.png doc/
+
+# the loop model's unit tests, outside make test
+loop:
+	cd loop && python3 -B -m unittest test_ciff2
 
 check-layout: layouts
 	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
