@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt symbol verilog-a datasheet datasheet-doc check-layout signoff test clean
+.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt loop-tt symbol verilog-a datasheet datasheet-doc check-layout signoff test clean
 
 all: layouts netlists
 
@@ -126,6 +126,14 @@ coef-tt: extracted
 	tclsh benches/coef.tcl -netlist build/extracted/summer.spice -corner tt -dir build/coef_tt/run > build/coef_tt/coef.txt \
 		|| { cat build/coef_tt/coef.txt; exit 1; }
 	cat build/coef_tt/coef.txt
+
+# the loop bench on the extracted summer at tt, alone
+loop-tt: extracted
+	rm -rf build/loop_tt
+	mkdir -p build/loop_tt
+	tclsh benches/loop.tcl -netlist build/extracted/summer.spice -corner tt -dir build/loop_tt/run > build/loop_tt/loop.txt \
+		|| { cat build/loop_tt/loop.txt; exit 1; }
+	cat build/loop_tt/loop.txt
 
 # the xschem symbol in its testbench against the coef bench's a_in at tt
 symbol: coef-tt

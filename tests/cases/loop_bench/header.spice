@@ -1,0 +1,3 @@
+* a corner header for runs whose simulator is a stand-in
+.temp 27
+.param vdd=3.3
