@@ -166,7 +166,7 @@ datasheet-doc: layouts
 		-run "$(DATASHEET_FIXTURE_RUN)" -out build/datasheet_doc
 	cp build/datasheet_doc/datasheet.md build/datasheet_doc/summer_layout.png build/datasheet_doc/summer_coefficients.png doc/
 
-# the loop model's unit tests, outside make test
+# the loop model's unit tests, its NTF against the hand values among them
 loop:
 	cd loop && python3 -B -m unittest test_ciff2
 
@@ -180,7 +180,7 @@ test: extracted
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory check-layout ron mim-cap phasegen phasegen-icarus first-look
 	$(MAKE) --no-print-directory -j$(JOBS) first-look-corners
-	$(MAKE) --no-print-directory cap-table settle-accuracy symbol verilog-a signoff
+	$(MAKE) --no-print-directory cap-table settle-accuracy symbol verilog-a loop signoff
 	$(MAKE) --no-print-directory datasheet
 
 clean:

@@ -14,7 +14,7 @@ for battery-powered sensors.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into build/ and runs `signoff run signoff/summer.toml` |
-| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check, the one-point comparisons, the first look and the symbol's testbench and Verilog-A model against the coef bench at tt, then the same sign-off, and writes the datasheet from that sign-off into build/datasheet/ |
+| `make test` | builds the same, runs the project's own tests (`tclsh tests/all.tcl`), the layout check, the one-point comparisons, the first look, the symbol's testbench and Verilog-A model against the coef bench at tt and the loop model's unit tests, then the same sign-off, and writes the datasheet from that sign-off into build/datasheet/ |
 | `make sizing` | reruns the hand sizing, which rewrites sizing/params.tcl |
 | `make devices` | reruns the single-device characterisation, which rewrites sizing/devices.tcl |
 | `make ron` | compares the on-resistance of the extracted tg_pair with the hand figure |
@@ -34,12 +34,14 @@ for battery-powered sensors.
 | `make symbol` | netlists views/summer_tb.sch, which uses the symbol views/summer.sym, with xschem in batch mode, simulates it on the extracted summer at tt and holds its a_in within 0.1 % of `make coef-tt` |
 | `make lef` | writes the LEF abstract of the built summer with Magic into build/lef/, which signoff compares with views/summer.lef |
 | `make verilog-a` | compiles views/summer.va with OpenVAF and runs the coef bench on it, each coefficient within 0.2 % of `make coef-tt` |
+| `make loop` | runs the loop model's unit tests, among them its NTF against the hand values and the SQNR change for a 3 % coefficient error |
+| `make loop-tt` | runs the loop bench alone on the extracted summer at tt |
 | `make datasheet` | writes the datasheet from the last sign-off in build/signoff/summer/spec/ into build/datasheet/, with the KLayout picture of the layout and the gnuplot plot of the coefficients |
 | `make datasheet-doc` | rewrites doc/datasheet.md and its pictures from the sign-off run kept in tests/fixtures/signoff_6953b4a/ |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
-describes it). It runs the project's coef, settle, power and noise benches
-(benches/coef.tcl, benches/settle.tcl, benches/power.tcl, benches/noise.tcl) on the extracted
+describes it). It runs the project's coef, settle, power, noise and loop benches
+(benches/coef.tcl, benches/settle.tcl, benches/power.tcl, benches/noise.tcl, benches/loop.tcl) on the extracted
 summer at every corner of the specification, and plants the faults listed in
 signoff/summer.toml in copies of the project. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -59,6 +61,7 @@ signoff/pending, which CI prints.
 | xschem | the symbol of the summer and the testbench schematic that uses it, netlisted in batch mode |
 | gnuplot (Debian's gnuplot-nox, which CI installs) | the plot of the coefficients over the corners in the datasheet |
 | tclsh 8.6 with tcltest | hand sizing, netlister and tests |
+| Python 3 with numpy (Debian's python3-numpy, which CI installs) | the loop model and its unit tests |
 | make | builds |
 
 The process kit is sky130A under $PDK_ROOT (default /opt/pdk), with the
@@ -76,6 +79,7 @@ committed.
 | blocks/summer/ | the summer's layout generator and schematic template, with its phase drivers |
 | models/ | the phase generator: its XSPICE subcircuit, the Tcl that checks its settings and writes it, and its Verilog model with the Icarus testbench |
 | benches/ | ngspice decks and the Tcl that runs and judges them |
+| loop/ | the behavioural modulator loop in Python with numpy, its unit tests and their cases |
 | signoff/ | summer.toml, the locked summer.limits.toml and the list of open items |
 | tests/ | tcltest suites, the runner all.tcl, cases/, fixtures/, faults/ and the list of known misses |
 | views/ | hand-over views of the summer (xschem symbol and testbench, LEF abstract, Verilog-A model) and the scripts that write the LEF and the datasheet |
