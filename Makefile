@@ -171,7 +171,7 @@ loop:
 	cd loop && python3 -B -m unittest test_ciff2
 
 check-layout: layouts
-	tclsh checks/layout_presence.tcl $(GDS) $(BLOCKS)
+	$${PYTHON_EXE:-python3} checks/layout_presence.py $(GDS) $(BLOCKS)
 
 signoff: layouts netlists lef
 	signoff run signoff/summer.toml

@@ -52,6 +52,12 @@ A closed tap ring whose inner edge is a given box. Kind p draws a p-tap ring
 on the substrate, kind n an n-tap ring inside an n-well that also covers the
 box. Every side carries tap, contacts and local interconnect, and the sides
 that are not named bare also carry metal1, which ties the ring to vss or vdd.
+The layout check (make check-layout) counts the cuts on each side of a closed
+ring between its corners. A side must hold at least as many licon cuts, and a
+side under metal1 as many mcon cuts, as the generator's contact row draws,
+which is floor((L - 0.12 um + s) / (0.17 um + s)) for an inner edge of length
+L, with a cut spacing s of 0.17 um for licon (licon.2) and 0.19 um for mcon
+(ct.2).
 The n-tap and p-tap rings of neighbouring rows must stay 0.76 um apart
 (diff/tap.20).
 

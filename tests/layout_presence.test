@@ -2,15 +2,20 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set check [file join $root checks layout_presence.tcl]
+set check [file join $root checks layout_presence.py]
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set cases [file join $root tests cases layout_presence]
 set out [file join $root build tests layout_presence]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 
 proc run_check {args} {
-    global check
-    if {[catch {exec [info nameofexecutable] $check {*}$args 2>@1} output options]} {
+    global check python
+    run_with $python $check {*}$args
+}
+
+proc run_with {args} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             regsub {\n?child process exited abnormally$} $output "" output
@@ -72,6 +77,15 @@ if {[testConstraint magic]} {
 testConstraint cases $built
 testConstraint tg_pair_built [file exists [file join $root build gds tg_pair_test.gds]]
 testConstraint guard_ring_built [file exists [file join $root build gds guard_ring_test.gds]]
+testConstraint small_built [file exists [file join $root build gds tg_pair_small_test.gds]]
+set project_cells {tg_pair_test tg_pair_small_test guard_ring_test mim_array_test summer}
+set built_cells 1
+foreach cell $project_cells {
+    if {![file exists [file join $root build gds $cell.gds]]} {
+        set built_cells 0
+    }
+}
+testConstraint project_built $built_cells
 
 # gds rewriting: y coordinates of boundaries on one layer, one record's type
 proc move_edge {from to layer datatype old new} {
@@ -124,6 +138,106 @@ proc retype_first {from to type new} {
     error "no record of type $type in $from"
 }
 
+# boundaries in file order, each {start end layer datatype x1 y1 x2 y2}
+# with its byte range from BOUNDARY to ENDEL
+proc boundaries {data} {
+    set result {}
+    set position 0
+    while {$position < [string length $data]} {
+        binary scan $data @${position}Sucu length type
+        set payload [expr {$position + 4}]
+        switch -- $type {
+            8 { set element [list $position] }
+            9 - 10 - 11 - 12 - 21 - 45 { unset -nocomplain element }
+            13 - 14 {
+                if {[info exists element]} {
+                    binary scan $data @${payload}S value
+                    lappend element $value
+                }
+            }
+            16 {
+                if {[info exists element]} {
+                    binary scan $data @${payload}I[expr {($length - 4) / 4}] points
+                    set xs {}
+                    set ys {}
+                    foreach {x y} $points {
+                        lappend xs $x
+                        lappend ys $y
+                    }
+                    lappend element [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+                }
+            }
+            17 {
+                if {[info exists element]} {
+                    lassign $element start layer datatype x1 y1 x2 y2
+                    lappend result [list $start [expr {$position + $length}] $layer $datatype $x1 $y1 $x2 $y2]
+                    unset element
+                }
+            }
+        }
+        incr position $length
+        if {$type == 4} break
+    }
+    return $result
+}
+
+# boundaries on one layer that lie inside a box
+proc boundaries_in {data layer datatype box} {
+    lassign $box a b c d
+    set found {}
+    foreach element [boundaries $data] {
+        lassign $element - - on_layer on_datatype x1 y1 x2 y2
+        if {$on_layer == $layer && $on_datatype == $datatype
+                && $x1 >= $a && $y1 >= $b && $x2 <= $c && $y2 <= $d} {
+            lappend found $element
+        }
+    }
+    return $found
+}
+
+# copy without the first boundary on the layer inside the box
+proc drop_boundary {from to layer datatype box} {
+    set data [slurp $from]
+    set found [boundaries_in $data $layer $datatype $box]
+    if {[llength $found] == 0} {
+        error "no $layer/$datatype boundary inside $box in $from"
+    }
+    lassign [lindex $found 0] start end
+    spill $to [string replace $data $start [expr {$end - 1}] ""]
+}
+
+# copy with one more boundary at the end of the last cell, the top cell of
+# a magic file
+proc add_boundary {from to layer datatype x1 y1 x2 y2} {
+    set data [slurp $from]
+    set position 0
+    set last -1
+    while {$position < [string length $data]} {
+        binary scan $data @${position}Sucu length type
+        if {$type == 7} {
+            set last $position
+        }
+        incr position $length
+        if {$type == 4} break
+    }
+    if {$last < 0} {
+        error "no ENDSTR in $from"
+    }
+    spill $to [string cat [string range $data 0 [expr {$last - 1}]] \
+        [writer::boundary $layer $datatype $x1 $y1 $x2 $y2] [string range $data $last end]]
+}
+
+# the box of a ring named in a pass line, in database units
+proc ring_box {output cell kind} {
+    set number {(-?[0-9.]+)}
+    if {![regexp "pass: $cell: $kind at \\($number $number\\)-\\($number $number\\) um has its contacts" \
+            $output -> x1 y1 x2 y2]} {
+        error "no $kind of $cell in the output"
+    }
+    lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 1000)}}
+}
+
 # small gds writer for shapes magic does not write
 namespace eval writer {}
 
@@ -173,19 +287,70 @@ proc writer::library {path body} {
         $body [record 7 0] [record 4 0]]
 }
 
-# nfet with a p-tap ring drawn as a path, a psdm box on each side, li over the
-# ring and a vss label on it; the last vertex of the ring ends at close
+proc writer::sref {cell x y {strans ""} {angle ""}} {
+    set body [string cat [record 10 0] [record 18 6 $cell]]
+    if {$strans ne ""} {
+        append body [record 26 1 [binary format Su $strans]]
+    }
+    if {$angle ne ""} {
+        append body [record 28 5 [binary format H* $angle]]
+    }
+    string cat $body [record 16 3 [binary format I2 [list $x $y]]] [record 17 0]
+}
+
+# library of several cells, given as name and body
+proc writer::cells {path cells} {
+    set dates [binary format S12 [lrepeat 12 0]]
+    set units [binary format H* 3e4189374bc6a7ef3944b82fa09b5a51]
+    set data [string cat [record 0 2 [binary format S 600]] [record 1 2 $dates] \
+        [record 2 6 lib] [record 3 5 $units]]
+    foreach {name body} $cells {
+        append data [record 5 2 $dates] [record 6 6 $name] $body [record 7 0]
+    }
+    spill $path [string cat $data [record 4 0]]
+}
+
+# nfet near the origin, as in the path ring below
+proc writer::nfet {} {
+    string cat [boundary 65 20 0 0 1000 1000] [boundary 66 20 400 -200 600 1200] \
+        [boundary 93 44 -125 -125 1125 1125]
+}
+
+# a row of seven licon cuts along each side of the path ring, which is what
+# its 2.6 um inner edges hold
+proc writer::licon_rows {} {
+    set rows ""
+    for {set k 0} {$k < 7} {incr k} {
+        set a [expr {-605 + 340 * $k}]
+        set b [expr {$a + 170}]
+        append rows [boundary 66 44 $a -1085 $b -915] [boundary 66 44 $a 1915 $b 2085] \
+            [boundary 66 44 -1085 $a -915 $b] [boundary 66 44 1915 $a 2085 $b]
+    }
+    return $rows
+}
+
+# nfet with a p-tap ring drawn as a path, a psdm box on each side, li and
+# licon cuts along every side and a vss label on the li; the last vertex of
+# the ring ends at close
 proc writer::path_ring {path pathtype close {extra ""}} {
     set ring [list -1000 -1000 2000 -1000 2000 2000 -1000 2000 -1000 $close]
-    writer::library $path [string cat \
-        [boundary 65 20 0 0 1000 1000] [boundary 66 20 400 -200 600 1200] \
-        [boundary 93 44 -125 -125 1125 1125] \
+    writer::library $path [string cat [nfet] \
         [path 65 44 $pathtype 400 $ring] \
         [box 94 20 -1325 -1325 2325 -675] [box 94 20 -1325 1675 2325 2325] \
         [box 94 20 -1325 -1325 -675 2325] [box 94 20 1675 -1325 2325 2325] \
-        [path 67 20 2 300 {-1000 -1000 2000 -1000}] \
-        [boundary 66 44 485 -1085 655 -915] \
-        [text 67 5 500 -1000 vss] $extra]
+        [path 67 20 2 300 {-1000 -1000 2000 -1000}] [path 67 20 2 300 {2000 -1000 2000 2000}] \
+        [path 67 20 2 300 {2000 2000 -1000 2000}] [path 67 20 2 300 {-1000 2000 -1000 -1000}] \
+        [licon_rows] [text 67 5 500 -1000 vss] $extra]
+}
+
+# nfet in a p-tap ring of four walls, each with its own psdm, and a vss
+# label on the tap of the bottom wall
+proc writer::wall_ring {path walls} {
+    set body [nfet]
+    foreach wall $walls {
+        append body [boundary 65 44 {*}$wall] [boundary 94 20 {*}$wall]
+    }
+    writer::library $path [string cat $body [text 65 5 0 -750 vss]]
 }
 
 test layout_presence-1 "the clean guard ring cell passes" -constraints cases -body {
@@ -391,14 +556,17 @@ test layout_presence-28 "no file at all is a usage error" -body {
 } -result 1
 
 test layout_presence-29 "a corner touch closes a ring and a one unit slit opens it" -body {
-    interp create probe
-    probe eval [list source $check]
-    set gate {{{0 0 10 10}}}
-    set corner {{-10 -10 20 -5} {-10 -5 -5 20} {-5 15 20 20} {20 -5 25 15}}
-    set slit {{-10 -10 20 -5} {-10 -5 -5 20} {-5 15 20 20} {15 -5 20 14}}
-    set result [list [probe eval [list geometry::enclosed $corner $gate]] \
-        [probe eval [list geometry::enclosed $slit $gate]]]
-    interp delete probe
+    file mkdir $out
+    set bottom {-1000 -1000 2000 -500}
+    set left {-1000 -500 -500 2000}
+    set top {-500 1500 2000 2000}
+    writer::wall_ring [file join $out wall_corner.gds] [list $bottom $left $top {2000 -500 2500 1500}]
+    writer::wall_ring [file join $out wall_slit.gds] [list $bottom $left $top {1500 -500 2000 1499}]
+    set result {}
+    foreach name {wall_corner wall_slit} {
+        lassign [run_check [file join $out $name.gds]] status output
+        lappend result [regexp {nfet gate at .* in a closed p-tap ring} $output]
+    }
     set result
 } -result {1 0}
 
@@ -411,5 +579,115 @@ test layout_presence-31 "the project's guard_ring_test passes" -constraints guar
     lassign [run_check [file join $root build gds guard_ring_test.gds]] status output
     list $status [failures $output] [regexp -all -line {^pass: guard_ring_test: [np]fet } $output]
 } -result {0 0 2}
+
+# left side of the p ring of tg_pair_small_test between its corners, from
+# the ring's outline and the drawn tap width of 0.41 um
+proc small_left_side {} {
+    global root
+    set small [file join $root build gds tg_pair_small_test.gds]
+    lassign [run_check $small] status output
+    lassign [ring_box $output tg_pair_small_test "p-tap ring"] x1 y1 x2 y2
+    list $x1 [expr {$y1 + 410}] [expr {$x1 + 410}] [expr {$y2 - 410}]
+}
+
+test layout_presence-32 "every ring side of the project's cells holds exactly the cuts that fit" -constraints project_built -body {
+    set paths [lmap cell $project_cells {file join $root build gds $cell.gds}]
+    lassign [run_check {*}$paths] status output
+    set sides 0
+    set unequal {}
+    foreach {- found fit cut} [regexp -all -inline {(\d+)/(\d+) (licon|mcon)} $output] {
+        incr sides
+        if {$found != $fit} {
+            lappend unequal "$found/$fit $cut"
+        }
+    }
+    list $status [failures $output] [regexp -all -line {^pass: .* has its contacts} $output] $sides $unequal
+} -result {0 0 10 72 {}}
+
+test layout_presence-33 "one mcon cut off the left side of tg_pair_small_test's p ring fails there" -constraints small_built -body {
+    file mkdir $out
+    set short [file join $out small_mcon_3.gds]
+    drop_boundary [file join $root build gds tg_pair_small_test.gds] $short 67 44 [small_left_side]
+    lassign [run_check $short] status output
+    list $status [failures $output] [regexp -line \
+        {^FAIL: tg_pair_small_test: guard ring short of contacts: p-tap ring at .* um, left side, 3 mcon where 4 fit$} $output]
+} -result {1 1 1}
+
+test layout_presence-34 "one licon cut off the same side fails there" -constraints small_built -body {
+    file mkdir $out
+    set short [file join $out small_licon_4.gds]
+    drop_boundary [file join $root build gds tg_pair_small_test.gds] $short 66 44 [small_left_side]
+    lassign [run_check $short] status output
+    list $status [failures $output] [regexp -line \
+        {^FAIL: tg_pair_small_test: guard ring short of contacts: p-tap ring at .* um, left side, 4 licon where 5 fit$} $output]
+} -result {1 1 1}
+
+test layout_presence-35 "the same side at its count passes, and with one cut over it" -constraints small_built -body {
+    file mkdir $out
+    set small [file join $root build gds tg_pair_small_test.gds]
+    lassign [small_left_side] x1 y1 x2 y2
+    set top [tcl::mathfunc::max {*}[lmap cut [boundaries_in [slurp $small] 67 44 [list $x1 $y1 $x2 $y2]] {lindex $cut 7}]]
+    set x [expr {($x1 + $x2) / 2 - 85}]
+    set over [file join $out small_mcon_5.gds]
+    add_boundary $small $over 67 44 $x [expr {$top + 20}] [expr {$x + 170}] [expr {$top + 190}]
+    set result {}
+    foreach path [list $small $over] {
+        lassign [run_check $path] status output
+        regexp -line {^pass: tg_pair_small_test: p-tap ring .* left ([^,]*),} $output -> left
+        lappend result $status $left
+    }
+    list [expr {$top + 190 <= $y2}] {*}$result
+} -result {1 0 {5/5 licon 4/4 mcon} 0 {5/5 licon 5/4 mcon}}
+
+test layout_presence-36 "a closed ring whose opening is not a rectangle fails" -body {
+    file mkdir $out
+    set notched [file join $out path_notched.gds]
+    writer::path_ring $notched 2 -1000 [writer::boundary 65 44 -800 -800 -600 -600]
+    lassign [run_check $notched] status output
+    list $status [failures $output] [string match "*guard ring contacts not counted: p-tap ring at *" $output]
+} -result {1 1 1}
+
+test layout_presence-37 "a gds without its ENDLIB, which klayout reads, fails" -constraints cases -body {
+    set data [slurp [case ring_none]]
+    binary scan [string range $data end-3 end] Sucu length type
+    set cut [file join $out no_endlib.gds]
+    spill $cut [string range $data 0 end-4]
+    lassign [run_check $cut] status output
+    list $length $type $status [string match "*truncated: no ENDLIB record*" $output]
+} -result {4 4 1 1}
+
+test layout_presence-38 "undefined, doubled and extra cells, an absolute or slanted placement fail" -body {
+    file mkdir $out
+    set unit [writer::boundary 68 20 0 0 100 100]
+    set result {}
+    foreach {name cells message} [list \
+        undefined [list top [writer::sref none 0 0]] "*cell top places none, which the file does not define*" \
+        doubled [list a $unit a $unit top [writer::sref a 0 0]] "*already exists*" \
+        two_tops [list a $unit b $unit] "*more than one top cell: a, b*" \
+        absolute [list a $unit top [writer::sref a 0 0 2]] "*absolute magnification or angle*" \
+        slanted [list a $unit top [writer::sref a 0 0 0 422D000000000000]] "*rotation by 45 degrees of a in cell top*" \
+        recursive [list a [writer::sref b 0 0] b [writer::sref a 0 0]] "*FAIL: *recursive.gds: *" \
+    ] {
+        set path [file join $out $name.gds]
+        writer::cells $path $cells
+        lassign [run_check $path] status output
+        lappend result $name $status [failures $output] [string match $message $output]
+    }
+    set result
+} -result {undefined 1 1 1 doubled 1 1 1 two_tops 1 1 1 absolute 1 1 1 slanted 1 1 1 recursive 1 1 1}
+
+test layout_presence-39 "a python without the klayout module fails with a message" -constraints cases -body {
+    lassign [run_with $python -I -S $check [case ring_none]] status output
+    list $status [string match "*klayout Python module cannot be loaded*" $output] \
+        [string match "*layout presence FAIL*" $output]
+} -result {1 1 1}
+
+test layout_presence-40 "an unreadable file fails" -constraints cases -body {
+    set path [file join $out unreadable.gds]
+    file delete -force $path
+    file mkdir $path
+    lassign [run_check $path] status output
+    list $status [string match "*unreadable.gds: cannot be read*" $output]
+} -result {1 1}
 
 cleanupTests

@@ -29,7 +29,7 @@ for battery-powered sensors.
 | `make crossings` | runs the coef bench where transistors and passives sit at opposite corners (ss with low and ff with high resistors and capacitors, 3.0 V and 3.6 V, -40 C and 125 C), outside make test (`-j` runs them side by side) |
 | `make cpar` | measures the island capacitance Cpar of the extracted summer |
 | `make solver-check` | times the input path of the extracted first look with the default solver at a 0.1 ns step and with KLU at a 1 ns step, and compares their a_in (about 4 minutes, outside make test) |
-| `make check-layout` | checks that every dummy ring is complete and every guard ring closed and tied |
+| `make check-layout` | checks with KLayout's Python module that every dummy ring is complete and every guard ring closed, tied and contacted, each side with as many licon and mcon cuts as its length holds |
 | `make coef-tt` | runs the coef bench on the extracted summer at tt, the figures that the symbol's testbench and the Verilog-A model are compared with |
 | `make symbol` | netlists views/summer_tb.sch, which uses the symbol views/summer.sym, with xschem in batch mode, simulates it on the extracted summer at tt and holds its a_in within 0.1 % of `make coef-tt` |
 | `make lef` | writes the LEF abstract of the built summer with Magic into build/lef/, which signoff compares with views/summer.lef |
@@ -75,7 +75,7 @@ committed.
 |---|---|
 | sizing/ | hand sizing (sizing.tcl), its inputs, the device characterisation and the generated parameter files |
 | primitives/ | tg_pair, guard_ring and mim_array generators in Magic Tcl, their SPICE templates and the netlister |
-| checks/ | layout presence check, which reads the GDS |
+| checks/ | layout presence check, a Python script that reads the GDS into KLayout's database |
 | blocks/summer/ | the summer's layout generator and schematic template, with its phase drivers |
 | models/ | the phase generator: its XSPICE subcircuit, the Tcl that checks its settings and writes it, and its Verilog model with the Icarus testbench |
 | benches/ | ngspice decks and the Tcl that runs and judges them |
