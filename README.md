@@ -54,14 +54,14 @@ signoff/pending, which CI prints.
 | signoff | sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic 8.3 | layout generators (Tcl) with the kit's sky130 device generators, extraction |
 | Netgen | LVS, run by signoff |
-| KLayout | the kit's DRC deck, run by signoff, and the picture of the layout in the datasheet |
+| KLayout | the kit's DRC deck, run by signoff, the layout presence check (its Python module, in $PYTHON_EXE or python3) and the picture of the layout in the datasheet |
 | ngspice 45 with XSPICE | benches and device characterisation; the extracted summer runs with the KLU solver (`.options klu`), and the phase generator is built from XSPICE digital models |
 | Icarus Verilog 13 (iverilog, vvp) | the behavioural model of the phase generator, and nothing else |
 | OpenVAF | compiles the Verilog-A model of the summer to an OSDI library for ngspice |
 | xschem | the symbol of the summer and the testbench schematic that uses it, netlisted in batch mode |
 | gnuplot (Debian's gnuplot-nox, which CI installs) | the plot of the coefficients over the corners in the datasheet |
 | tclsh 8.6 with tcltest | hand sizing, netlister and tests |
-| Python 3 with numpy (Debian's python3-numpy, which CI installs) | the loop model and its unit tests |
+| Python 3 with numpy (CI installs numpy with pip where python3 lacks it) | the loop model and its unit tests |
 | make | builds |
 
 The process kit is sky130A under $PDK_ROOT (default /opt/pdk), with the
