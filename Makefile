@@ -148,8 +148,8 @@ verilog-a: coef-tt
 
 # the datasheet from this work tree's last sign-off, and the committed one from the CI run in the fixture
 DATASHEET_RUN ?= signoff run in this work tree on commit $(shell git rev-parse --short HEAD)
-DATASHEET_FIXTURE = tests/fixtures/signoff_6953b4a
-DATASHEET_FIXTURE_RUN = signoff run in CI on commit 6953b4a
+DATASHEET_FIXTURE = tests/fixtures/signoff_a1fd67d
+DATASHEET_FIXTURE_RUN = signoff run in CI on commit a1fd67d
 
 datasheet: layouts
 	rm -rf build/datasheet

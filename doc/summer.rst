@@ -880,9 +880,10 @@ Datasheet
 ~~~~~~~~~
 
 doc/datasheet.md and its two pictures are written by ``make datasheet-doc``
-from the tables of the signoff run in CI on commit 6953b4a, kept in
-tests/fixtures/signoff_6953b4a/. The layout and schematic of the summer have
-not changed since that run. views/datasheet.tcl reads the table, the values
+from the tables of the signoff run in CI on commit a1fd67d, kept in
+tests/fixtures/signoff_a1fd67d/. Its values of the summer's rows are byte for
+byte those of the run on commit 6953b4a, from which the model's defaults are
+taken. views/datasheet.tcl reads the table, the values
 and the locked limits, and fails on a missing file, column or row, or on a
 value or status it cannot read. It judges no limit and copies the statuses of
 the sign-off. The picture of the layout is rendered by KLayout from the built

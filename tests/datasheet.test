@@ -6,8 +6,8 @@ set root [file dirname $here]
 set generator [file join $root views datasheet.tcl]
 set picture [file join $root views layout_picture.py]
 set casesDirectory [file join $here cases datasheet]
-set fixture [file join $here fixtures signoff_6953b4a]
-set fixtureRun "signoff run in CI on commit 6953b4a"
+set fixture [file join $here fixtures signoff_a1fd67d]
+set fixtureRun "signoff run in CI on commit a1fd67d"
 set runsDirectory [file join $root build tests datasheet]
 set layout [file join $root build gds summer.gds]
 
@@ -94,7 +94,7 @@ test datasheet-1.4 {the page names the run, and every spec row of the summer wit
     set found [list [string match "*from the $fixtureRun,*" $text]]
     foreach {name status} {gain_in met coef_l1 met coef_l2 met settle_in met settle_l1 met settle_l2 met
             mm_in met mm_l1 met mm_l2 met power met area met noise {missed (stretch)}
-            offset {met (stretch)} offset_sys {met (stretch)} sqnr_loss {not measured (stretch)}} {
+            offset {met (stretch)} offset_sys {met (stretch)} sqnr_loss {met (stretch)}} {
         lappend found [regexp -line "^\\| $name \\|.*\\| [string map {( \\( ) \\)} $status] \\|\$" $text]
     }
     return $found

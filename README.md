@@ -37,7 +37,7 @@ for battery-powered sensors.
 | `make loop` | runs the loop model's unit tests, among them its NTF against the hand values and the SQNR change for a 3 % coefficient error |
 | `make loop-tt` | runs the loop bench alone on the extracted summer at tt |
 | `make datasheet` | writes the datasheet from the last sign-off in build/signoff/summer/spec/ into build/datasheet/, with the KLayout picture of the layout and the gnuplot plot of the coefficients |
-| `make datasheet-doc` | rewrites doc/datasheet.md and its pictures from the sign-off run kept in tests/fixtures/signoff_6953b4a/ |
+| `make datasheet-doc` | rewrites doc/datasheet.md and its pictures from the sign-off run kept in tests/fixtures/signoff_a1fd67d/ |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
 describes it). It runs the project's coef, settle, power, noise and loop benches

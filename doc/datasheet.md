@@ -100,7 +100,7 @@ over 40 fixed-seed mismatch samples at the typical corner.
 
 ## Specification
 
-The figures are from the signoff run in CI on commit 6953b4a, on the netlist
+The figures are from the signoff run in CI on commit a1fd67d, on the netlist
 extracted from the layout with its RC parasitics. Each row holds the worst
 figure with the point where it fell, and the least and greatest figures over
 its points or samples. The status is that of the sign-off.
@@ -121,11 +121,11 @@ its points or samples. The status is that of the sign-off.
 | noise | input-referred sampled kT/C noise, differential, over one full cycle | at most 100 | 182.04 | uV rms | ff, 3.0 V, 125 C | 127.69 | 182.04 | missed (stretch) |
 | offset | differential charge-injection offset referred to the input, 3 sigma about the mean of 40 fixed-seed samples; the offset_sys row holds the mean | at most 0.5 | 0.26278 | mV | tt, 3sigma of 40 samples | -0.0013232 | 0.26278 | met (stretch) |
 | offset_sys | magnitude of the systematic differential offset referred to the input, without mismatch, at every corner | at most 0.5 | 0.16812 | mV | ff, 3.6 V, 125 C | 0.096105 | 0.16812 | met (stretch) |
-| sqnr_loss | in-band SQNR of the behavioural loop with the extracted coefficients, below the loop with ideal ones | at most 1 |  | dB |  |  |  | not measured (stretch) |
+| sqnr_loss | in-band SQNR of the behavioural loop with the extracted coefficients, below the loop with ideal ones | at most 1 | 0.123 | dB | ff, 3.0 V, -40 C | -0.0606 | 0.123 | met (stretch) |
 
-Every binding row is met. Of the stretch rows, offset and offset_sys are met,
-noise is missed and sqnr_loss is not measured. A stretch row is a goal beyond
-the binding specification and gates nothing in the sign-off.
+Every binding row is met. Of the stretch rows, offset, offset_sys and
+sqnr_loss are met and noise is missed. A stretch row is a goal beyond the
+binding specification and gates nothing in the sign-off.
 
 The noise row is the input-referred kT/C noise of one full cycle, about
 2kT/Cp. In the modulator it enters at the quantizer and is shaped by the NTF.
@@ -133,7 +133,7 @@ The noise row is the input-referred kT/C noise of one full cycle, about
 ## Coefficients over the corners
 
 The coefficients are those of the rows gain_in, coef_l1 and coef_l2 from the
-signoff run in CI on commit 6953b4a. The dashed lines are the limits of the
+signoff run in CI on commit a1fd67d. The dashed lines are the limits of the
 specification.
 
 ![a_in, a_l1 and a_l2 at every point, with the limits of the specification](summer_coefficients.png)
