@@ -579,6 +579,12 @@ times below come from the run folders of that CI run.
      - 26.1
      - 78 s
 
+The CI run of commit c470b3d, held to two cores in the same way, took
+50.9 minutes: 26.0 minutes of spec, 13.6 minutes of faults and about
+11 minutes before the sign-off. Its spec ran 3.6 minutes longer than that of
+commit cb3338f (22.4 minutes, before the loop bench), which is the loop
+bench's 20 points, each a coef run and the loop model.
+
 In the fault phase several fault copies ran at once on the two cores, so the
 times of a run there include waiting for a core and overstate its own work. The slow
 settling of summing_switches_tenth also takes more steps. Since that run the
