@@ -151,19 +151,19 @@ DATASHEET_RUN ?= signoff run in this work tree on commit $(shell git rev-parse -
 DATASHEET_FIXTURE = tests/fixtures/signoff_a1fd67d
 DATASHEET_FIXTURE_RUN = signoff run in CI on commit a1fd67d
 
+# $(1) the folder of table.md and values.csv, $(2) the run's name, $(3) the output folder
+define write-datasheet
+	rm -rf $(3)
+	mkdir -p $(3)
+	klayout -zz -r views/layout_picture.py -rd gds=build/gds/summer.gds -rd out=$(3)/summer_layout.png
+	tclsh views/datasheet.tcl -table $(1)/table.md -values $(1)/values.csv -run "$(2)" -out $(3)
+endef
+
 datasheet: layouts
-	rm -rf build/datasheet
-	mkdir -p build/datasheet
-	klayout -zz -r views/layout_picture.py -rd gds=build/gds/summer.gds -rd out=build/datasheet/summer_layout.png
-	tclsh views/datasheet.tcl -table build/signoff/summer/spec/table.md -values build/signoff/summer/spec/values.csv \
-		-run "$(DATASHEET_RUN)" -out build/datasheet
+	$(call write-datasheet,build/signoff/summer/spec,$(DATASHEET_RUN),build/datasheet)
 
 datasheet-doc: layouts
-	rm -rf build/datasheet_doc
-	mkdir -p build/datasheet_doc
-	klayout -zz -r views/layout_picture.py -rd gds=build/gds/summer.gds -rd out=build/datasheet_doc/summer_layout.png
-	tclsh views/datasheet.tcl -table $(DATASHEET_FIXTURE)/table.md -values $(DATASHEET_FIXTURE)/values.csv \
-		-run "$(DATASHEET_FIXTURE_RUN)" -out build/datasheet_doc
+	$(call write-datasheet,$(DATASHEET_FIXTURE),$(DATASHEET_FIXTURE_RUN),build/datasheet_doc)
 	cp build/datasheet_doc/datasheet.md build/datasheet_doc/summer_layout.png build/datasheet_doc/summer_coefficients.png doc/
 
 # the loop model's unit tests, its NTF against the hand values among them

@@ -191,6 +191,41 @@ proc ::coef::measure {netlist header folder cycles {params ""} {osdi ""}} {
     list [results $measured] [faults $measured $cycles] $measured
 }
 
+# the figures of a coef report that passed, every line name = value; the named
+# figures must be numbers and those in positive above zero
+proc ::coef::readReport {path names {positive {}}} {
+    if {![file isfile $path]} {
+        error "no coef report $path"
+    }
+    set lines [split [string trim [::onepoint::readFile $path]] \n]
+    if {[lindex $lines end] ne "coef: PASS"} {
+        error "$path does not end in \"coef: PASS\""
+    }
+    set values [dict create]
+    foreach line [lrange $lines 0 end-1] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "$path has the unreadable line \"$line\""
+        }
+        if {[dict exists $values $name]} {
+            error "$path gives $name twice"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path gives no $name"
+        }
+        set value [dict get $values $name]
+        if {![::onepoint::isNumber $value]} {
+            error "$path gives $name = \"$value\", not a number"
+        }
+        if {$name in $positive && $value <= 0} {
+            error "$path gives $name = \"$value\", not a positive number"
+        }
+    }
+    return $values
+}
+
 proc ::coef::report {values faults} {
     set lines {}
     foreach name {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain} {

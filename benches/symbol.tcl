@@ -11,29 +11,12 @@ namespace eval ::symbol {
     variable figures {sum_1 read_1 sum_2 read_2}
 }
 
-source [file join $::symbol::here onepoint.tcl]
-source [file join $::symbol::root models phasegen.tcl]
+source [file join $::symbol::here coef.tcl]
 
 # reference
 # a_in of a coef run that passed, from its report
 proc ::symbol::reference {path} {
-    if {![file isfile $path]} {
-        error "no coef report $path"
-    }
-    set text [::onepoint::readFile $path]
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines end] ne "coef: PASS"} {
-        error "$path does not end in \"coef: PASS\""
-    }
-    set values [regexp -all -inline -line {^a_in\s*=(.*)$} $text]
-    if {[llength $values] != 2} {
-        error "$path holds [expr {[llength $values] / 2}] a_in lines, not one"
-    }
-    set value [string trim [lindex $values 1]]
-    if {![::onepoint::isPositive $value]} {
-        error "$path gives a_in = \"$value\", not a positive number"
-    }
-    return $value
+    dict get [::coef::readReport $path a_in a_in] a_in
 }
 
 # netlists

@@ -71,37 +71,7 @@ proc ::verilog_a::wrapperText {path values} {
 # the coef bench's figures on the extracted summer at tt
 proc ::verilog_a::reference {path} {
     variable coefficients
-    if {![file isfile $path]} {
-        error "no reference $path"
-    }
-    set lines [split [string trim [::onepoint::readFile $path]] \n]
-    if {[lindex $lines end] ne "coef: PASS"} {
-        error "$path does not end in coef: PASS"
-    }
-    set values [dict create]
-    foreach line [lrange $lines 0 end-1] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            error "$path has the unreadable line \"$line\""
-        }
-        if {[dict exists $values $name]} {
-            error "$path gives $name twice"
-        }
-        dict set values $name $value
-    }
-    foreach name [concat $coefficients l2_window_gain vos_in_mv] {
-        if {![dict exists $values $name]} {
-            error "$path gives no $name"
-        }
-        if {![::onepoint::isNumber [dict get $values $name]]} {
-            error "$path gives $name = \"[dict get $values $name]\", not a number"
-        }
-    }
-    foreach name $coefficients {
-        if {[dict get $values $name] <= 0} {
-            error "$path gives $name = [dict get $values $name], not a positive number"
-        }
-    }
-    return $values
+    ::coef::readReport $path [concat $coefficients l2_window_gain vos_in_mv] $coefficients
 }
 
 # judging

@@ -265,11 +265,11 @@ test symbol-4.2 {a missing coef report fails} -body {
 
 test symbol-4.3 {a garbled a_in fails} -body {
     ::symbol::reference [cases coef_garbled.txt]
-} -returnCodes error -match glob -result {*coef_garbled.txt gives a_in = "0.99990@69", not a positive number}
+} -returnCodes error -match glob -result {*coef_garbled.txt gives a_in = "0.99990@69", not a number}
 
 test symbol-4.4 {a report without a_in fails} -body {
     ::symbol::reference [cases coef_no_gain.txt]
-} -returnCodes error -match glob -result {*coef_no_gain.txt holds 0 a_in lines, not one}
+} -returnCodes error -match glob -result {*coef_no_gain.txt gives no a_in}
 
 test symbol-4.5 {the report of a coef run that failed is no reference} -body {
     ::symbol::reference [cases coef_failed.txt]
@@ -343,7 +343,7 @@ test symbol-7.1 {a missing reference fails before xschem runs} -body {
 test symbol-7.2 {a garbled reference fails} -body {
     set run [bench "" -dir [runFolder garbled_reference] -reference [cases coef_garbled.txt]]
     list [dict get $run status] [dict get $run closing]
-} -match glob -result {2 {symbol: FAIL cannot run: *coef_garbled.txt gives a_in = "0.99990@69", not a positive number}}
+} -match glob -result {2 {symbol: FAIL cannot run: *coef_garbled.txt gives a_in = "0.99990@69", not a number}}
 
 test symbol-7.3 {a log with no reading fails} -body {
     set run [bench [cases no_reading.txt] -dir [runFolder no_reading] -reference [cases coef.txt]]

@@ -168,7 +168,7 @@ test verilog_a-4.1 {a complete coef report is read} -body {
 
 test verilog_a-4.2 {a missing report is an error} -body {
     ::verilog_a::reference [cases absent.txt]
-} -returnCodes error -match glob -result {no reference */absent.txt}
+} -returnCodes error -match glob -result {no coef report */absent.txt}
 
 test verilog_a-4.3 {a garbled coefficient is an error} -body {
     ::verilog_a::reference [cases garbled.txt]
@@ -180,7 +180,7 @@ test verilog_a-4.4 {a report without a_l2 is an error} -body {
 
 test verilog_a-4.5 {a report of a failed coef run is an error} -body {
     ::verilog_a::reference [cases failed.txt]
-} -returnCodes error -match glob -result {*failed.txt does not end in coef: PASS}
+} -returnCodes error -match glob -result {*failed.txt does not end in "coef: PASS"}
 
 test verilog_a-4.6 {a coefficient given twice is an error} -body {
     ::verilog_a::reference [cases twice.txt]
@@ -188,11 +188,11 @@ test verilog_a-4.6 {a coefficient given twice is an error} -body {
 
 test verilog_a-4.7 {a truncated report is an error} -body {
     ::verilog_a::reference [cases truncated.txt]
-} -returnCodes error -match glob -result {*truncated.txt does not end in coef: PASS}
+} -returnCodes error -match glob -result {*truncated.txt does not end in "coef: PASS"}
 
 test verilog_a-4.8 {a negative coefficient is an error} -body {
     ::verilog_a::reference [cases negative.txt]
-} -returnCodes error -match glob -result {*negative.txt gives a_in = -1, not a positive number}
+} -returnCodes error -match glob -result {*negative.txt gives a_in = "-1", not a positive number}
 
 test verilog_a-4.9 {a line that is not name = value is an error} -body {
     ::verilog_a::reference [cases unreadable.txt]
@@ -319,7 +319,7 @@ test verilog_a-7.8 {a missing reference fails before any run} -body {
     set folder [runFolder no_reference]
     set run [bench -osdi [compiled] -reference [cases absent.txt] -dir $folder]
     list [dict get $run status] [dict get $run closing] [file exists $folder]
-} -match glob -result {2 {verilog_a: FAIL cannot run: no reference */absent.txt} 0}
+} -match glob -result {2 {verilog_a: FAIL cannot run: no coef report */absent.txt} 0}
 
 test verilog_a-7.9 {an unknown parameter fails before any run} -body {
     set folder [runFolder unknown]

@@ -9,6 +9,8 @@ namespace eval ::datasheet {
     variable width 78
 }
 
+source [file join $::datasheet::root benches onepoint.tcl]
+
 proc ::datasheet::readFile {path what} {
     if {![file isfile $path]} {
         error "no $what $path"
@@ -27,17 +29,6 @@ proc ::datasheet::writeFile {path text} {
     close $channel
 }
 
-proc ::datasheet::isNumber {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    # nan passes string is double but makes expr raise
-    if {[catch {expr {abs($value) < Inf}} finite]} {
-        return 0
-    }
-    return $finite
-}
-
 # limits file
 # only the subset of TOML that a limits file uses is read, and any other line
 # is an error, so that a change of format stops the generator instead of
@@ -52,7 +43,7 @@ proc ::datasheet::tomlValue {text where} {
     }
     if {[regexp {^([-+]?[0-9][0-9_.eE+-]*)\s*(?:#.*)?$} $text -> number]} {
         set number [string map {_ ""} $number]
-        if {[isNumber $number]} {
+        if {[::onepoint::isNumber $number]} {
             return $number
         }
     }
@@ -203,7 +194,7 @@ proc ::datasheet::readLimitText {text where} {
         error "$where: cannot read the limit \"$text\""
     }
     foreach value [list $min $max] {
-        if {$value ne "" && ![isNumber $value]} {
+        if {$value ne "" && ![::onepoint::isNumber $value]} {
             error "$where: cannot read the limit \"$text\""
         }
     }
@@ -258,7 +249,7 @@ proc ::datasheet::matchTable {specs rows path} {
             }
         } else {
             foreach figure $figures {
-                if {![isNumber $figure]} {
+                if {![::onepoint::isNumber $figure]} {
                     error "$where: cannot read the figure \"$figure\" of $name"
                 }
             }
@@ -301,7 +292,7 @@ proc ::datasheet::readValues {path specs} {
         if {[dict get $entry row] ni $names} {
             error "$path:$number: the row [dict get $entry row] is not in the specification"
         }
-        if {![isNumber [dict get $entry value]]} {
+        if {![::onepoint::isNumber [dict get $entry value]]} {
             error "$path:$number: cannot read the value \"[dict get $entry value]\""
         }
         lappend values $entry
@@ -367,7 +358,7 @@ proc ::datasheet::coefficientPoints {values corners path} {
             set where "$path:[dict get $entry line]"
             set point [readPoint [dict get $entry where]]
             if {$point eq "" || [lsort [dict keys $point]] ne {corner temp vdd}
-                    || ![isNumber [dict get $point vdd]] || ![isNumber [dict get $point temp]]} {
+                    || ![::onepoint::isNumber [dict get $point vdd]] || ![::onepoint::isNumber [dict get $point temp]]} {
                 error "$where: cannot read the point \"[dict get $entry where]\" of $row"
             }
             if {[dict get $point corner] ni $cornerNames} {
