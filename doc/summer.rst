@@ -24,8 +24,9 @@ Every phase is buffered by two inverters, and a third makes the complement
 for the pfet gates where the phase drives transmission gates, so the pfet
 gate of a pair switches one inverter delay after its nfet gate.
 
-Every port ends on the edge of the block, on metal, ready for an abstract
-view. The inputs, the phases and vcm drop on metal4 from their tracks to the
+Every port ends on metal, ready for an abstract view. vdd, sump and sumn
+reach the edge of the block, and the bottom ports end 0.13 um inside it. The
+inputs, the phases and vcm drop on metal4 from their tracks to the
 bottom edge. Each pair with input nets takes its ap input from inside the
 pair and its an input just left of it, so that the metal3 pads of the two via
 stacks keep their spacing. The summing nodes leave their spines on metal5,

@@ -583,7 +583,8 @@ proc ::datasheet::markdown {limits matched grid run} {
             the driver row at the lower left\](summer_layout.png)\n\n" \
         "## Ports\n\n" \
         [paragraphs "The ports of the subcircuit summer are, in order, vdd vss vcm inp inn l1p l1n l2p\
-            l2n sump sumn ph1 ph2 ph1d ph2d. All of them end on the edge of the block."] \
+            l2n sump sumn ph1 ph2 ph1d ph2d. vdd, sump and sumn end on the left and right edges of the\
+            block, and the other twelve ports end 0.13 um inside its bottom edge."] \
         "\n\n" [table {port "edge and layer" function} $ports] "\n\n" \
         "## Operation\n\n" \
         [paragraphs "In ph2 and ph2d the input and l1 are sampled bidirectionally. Each of their\

@@ -19,7 +19,9 @@ with a_in = 1 and a_l1 = a_l2 = 0.25 by design.
 ## Ports
 
 The ports of the subcircuit summer are, in order, vdd vss vcm inp inn l1p l1n
-l2p l2n sump sumn ph1 ph2 ph1d ph2d. All of them end on the edge of the block.
+l2p l2n sump sumn ph1 ph2 ph1d ph2d. vdd, sump and sumn end on the left and
+right edges of the block, and the other twelve ports end 0.13 um inside its
+bottom edge.
 
 | port | edge and layer | function |
 |---|---|---|
