@@ -12,7 +12,7 @@ NETLISTS = $(TEST_CELLS:%=build/spice/%.spice) build/spice/summer.spice
 SUMMER_SWITCHES = s1_in s1_bot s2_in s2_bot s1_sum s2_sum s3_sum
 PRIMITIVES = primitives/draw.tcl primitives/guard_ring.tcl primitives/tg_pair.tcl primitives/mim_array.tcl primitives/build.tcl
 
-.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt loop-tt symbol verilog-a datasheet datasheet-doc check-layout loop signoff test clean
+.PHONY: all layouts netlists lef extracted sizing devices ron mim-cap phasegen phasegen-icarus first-look first-look-extracted cpar cap-table settle-accuracy solver-check coef-tt symbol verilog-a datasheet datasheet-doc check-layout loop signoff test clean
 
 all: layouts netlists
 
@@ -119,21 +119,13 @@ cap-table: extracted
 solver-check: extracted
 	tclsh benches/solver_check.tcl
 
-# the coef bench on the extracted summer at tt, which the hand-over views are compared with
+# the coef bench on the extracted summer at tt with its loop figures, which the hand-over views are compared with
 coef-tt: extracted
 	rm -rf build/coef_tt
 	mkdir -p build/coef_tt
 	tclsh benches/coef.tcl -netlist build/extracted/summer.spice -corner tt -dir build/coef_tt/run > build/coef_tt/coef.txt \
 		|| { cat build/coef_tt/coef.txt; exit 1; }
 	cat build/coef_tt/coef.txt
-
-# the loop bench on the extracted summer at tt, alone
-loop-tt: extracted
-	rm -rf build/loop_tt
-	mkdir -p build/loop_tt
-	tclsh benches/loop.tcl -netlist build/extracted/summer.spice -corner tt -dir build/loop_tt/run > build/loop_tt/loop.txt \
-		|| { cat build/loop_tt/loop.txt; exit 1; }
-	cat build/loop_tt/loop.txt
 
 # the xschem symbol in its testbench against the coef bench's a_in at tt
 symbol: coef-tt

@@ -15,6 +15,7 @@ namespace eval ::coef {
 
 source [file join $::coef::here onepoint.tcl]
 source [file join $::coef::root models phasegen.tcl]
+source [file join $::coef::here loop.tcl]
 
 proc ::coef::pairs {} {
     variable earlyGates
@@ -226,10 +227,13 @@ proc ::coef::readReport {path names {positive {}}} {
     return $values
 }
 
-proc ::coef::report {values faults} {
+proc ::coef::report {values faults {loop ""}} {
     set lines {}
     foreach name {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain} {
         lappend lines [format "%s = %.7g" $name [dict get $values $name]]
+    }
+    dict for {name value} $loop {
+        lappend lines "$name = $value"
     }
     if {[llength $faults]} {
         lappend lines "coef: FAIL [join $faults {, }]"
@@ -239,22 +243,34 @@ proc ::coef::report {values faults} {
     join $lines \n
 }
 
+# signoff gives a mismatch sample its seed and a corner none, and only the
+# corners feed the loop model, because no sampled row reads its figures
+proc ::coef::atCorner {} {
+    global env
+    expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}
+}
+
 # under signoff the corner comes from its header and netlist; alone, from -corner and -netlist.
-# -osdi loads a compiled model that the netlist instances.
+# -osdi loads a compiled model that the netlist instances, and -model names another loop
+# model script with the same command line.
 proc ::coef::main {arguments} {
     variable root
-    global env
     set options [::onepoint::options $arguments [dict create \
         -netlist [file join $root build extracted summer.spice] -corner tt \
-        -dir [file join $root build coef] -cycles 1 -osdi ""]]
+        -dir [file join $root build coef] -cycles 1 -osdi "" -model $::loop::model]]
     if {[catch {
         set cycles [dict get $options -cycles]
         if {$cycles ni {1 2}} {
             error "-cycles takes 1 or 2, not \"$cycles\""
         }
         lassign [::onepoint::benchInputs coef $arguments $options] header netlist folder
+        file delete -force [file join $folder loop] [file join $folder report.txt]
         lassign [measure $netlist $header $folder $cycles "" [dict get $options -osdi]] values faults
-        set text [report $values $faults]
+        set loop ""
+        if {[llength $faults] == 0 && [atCorner]} {
+            set loop [::loop::runModel [file join $folder loop] $values [dict get $options -model]]
+        }
+        set text [report $values $faults $loop]
         ::onepoint::writeFile [file join $folder report.txt] "$text\n"
     } message]} {
         puts "coef: FAIL cannot run: $message"

@@ -7,7 +7,7 @@ namespace eval ::loop {
     variable lossTolerance 1e-3
 }
 
-source [file join $::loop::here coef.tcl]
+source [file join $::loop::here onepoint.tcl]
 
 # coefficient file
 proc ::loop::coefficientText {values} {
@@ -131,51 +131,4 @@ proc ::loop::runModel {folder values {script ""}} {
         error "the model $how[expr {$last eq "" ? "" : ": $last"}]"
     }
     readModel [::onepoint::readFile [file join $folder model.txt]]
-}
-
-proc ::loop::report {values measured} {
-    variable coefficients
-    set lines {}
-    foreach name $coefficients {
-        lappend lines [format "%s = %.7g" $name [dict get $values $name]]
-    }
-    dict for {name value} $measured {
-        lappend lines "$name = $value"
-    }
-    lappend lines "loop: PASS"
-    join $lines \n
-}
-
-# under signoff the corner comes from its header and netlist; alone, from -corner and -netlist.
-# -model names another model script with the same command line.
-proc ::loop::main {arguments} {
-    variable root
-    variable model
-    set options [::onepoint::options $arguments [dict create \
-        -netlist [file join $root build extracted summer.spice] -corner tt \
-        -dir [file join $root build loop] -model $model]]
-    if {[catch {
-        lassign [::onepoint::benchInputs loop $arguments $options] header netlist folder
-        foreach name {coefficients.txt model.txt model.err report.txt} {
-            file delete [file join $folder $name]
-        }
-        lassign [::coef::measure $netlist $header [file join $folder coef] 1] values faults
-        if {[llength $faults] == 0} {
-            set measured [runModel $folder $values [dict get $options -model]]
-            set text [report $values $measured]
-            ::onepoint::writeFile [file join $folder report.txt] "$text\n"
-        }
-    } message]} {
-        puts "loop: FAIL cannot run: $message"
-        exit 2
-    }
-    if {[llength $faults]} {
-        puts "loop: FAIL coef run: [join $faults {, }]"
-        exit 1
-    }
-    puts $text
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    ::loop::main $::argv
 }

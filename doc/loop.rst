@@ -6,7 +6,7 @@ quantizer is a 4-bit noise-shaping SAR with error feedback 1 - 0.85 z^-1.
 loop/ciff2.py runs that loop sample by sample in Python with numpy, with the
 three coefficients of the summer as its inputs, and reports the in-band SQNR
 with the ideal coefficients (1, 0.25, 0.25), with the given ones, and their
-difference. The signoff bench loop feeds it the coefficients of the
+difference. The coef bench of the sign-off feeds it the coefficients of the
 extracted summer at each of the 20 points.
 
 Loop
@@ -123,22 +123,27 @@ loop reads low over seeds 1 to 128. That offset is about 1 to 2 sigma of the
 scatter of a 128-seed figure, so the 0.1 dB bar on the a_l2 case passes by
 only 0.038 dB and 0.054 dB with this seed list.
 
-Loop bench
-----------
+Loop figures in the coef bench
+------------------------------
 
-benches/loop.tcl runs the coef deck through the coef bench's own procedures
-on the netlist that signoff gives, writes the three coefficients to
-coefficients.txt in its run folder, and runs the model on them. It prints the
-coefficients and every figure of the model, and fails when the coef run, the
-model or any of its lines fails, and when sqnr_loss_db differs from
-sqnr_ideal_db - sqnr_db by more than 1e-3 dB. sqnr_loss_db is signed. Where
-a_l2 of the extracted summer is above 0.25 (the ss points read about 0.252)
-the loop with the given coefficients is better than the ideal one and the
-figure is negative, so the bench lists it in as_printed.
+The sqnr_loss row reads coef.sqnr_loss_db, so the loop model runs inside the
+coef bench on the coefficients of its own deck. At a corner, where signoff
+sets no seed, benches/coef.tcl writes the three coefficients to
+coefficients.txt in the folder loop of its run folder and runs the model
+there through benches/loop.tcl. A mismatch sample runs no model, because no
+sampled row reads its figures. The bench prints the model's figures after its
+own, and fails when the model or any of its lines fails, and when
+sqnr_loss_db differs from sqnr_ideal_db - sqnr_db by more than 1e-3 dB. A
+run with a gate overlap or a misplaced read fails before the model runs.
+sqnr_loss_db is signed. Where a_l2 of the extracted summer is above 0.25
+(the ss points read about 0.252) the loop with the given coefficients is
+better than the ideal one and the figure is negative, so the bench lists it
+in as_printed.
 
-``signoff sim signoff/summer.toml loop`` on the extracted summer of commit
-ab9503c gave -0.061 dB to 0.122 dB over the 20 points, worst at ff, 3.0 V,
--40 C, against the 1 dB stretch row. sqnr_loss_linear_db gave -0.069 dB to
-0.091 dB, the highest at the ff points where a_l2 reads 0.2474 to 0.2477.
-One point takes 22 s to 28 s on one core, about 13 s of it the coef deck.
-``make loop-tt`` runs the bench alone at tt.
+Until the coef bench took the model over, a separate loop bench ran the coef
+deck again at each point. On the extracted summer of commit ab9503c it gave
+-0.061 dB to 0.122 dB over the 20 points, worst at ff, 3.0 V, -40 C, against
+the 1 dB stretch row. sqnr_loss_linear_db gave -0.069 dB to 0.091 dB, the
+highest at the ff points where a_l2 reads 0.2474 to 0.2477. The model adds
+about 7 s on one core to a corner of the coef bench. ``make coef-tt`` runs
+the bench with the model at tt.

@@ -249,13 +249,13 @@ so no further attempt was needed.
 Sign-off benches
 ----------------
 
-signoff runs five benches of the project (coef, settle, power, noise and
-loop) on the extracted summer at each of its 20 points (five corners, 3.0 V
-and 3.6 V, -40 C and 125 C), and the coef bench also over the 40 mismatch
-samples at tt. All are Tcl commands that write their decks around signoff's
-header and netlist. This section holds the coef and settle benches, the
-sections Power and Noise below the power and noise benches, and the page
-Loop model the loop bench. Every input comes
+signoff runs four benches of the project (coef, settle, power and noise)
+on the extracted summer at each of its 20 points (five corners, 3.0 V and
+3.6 V, -40 C and 125 C), and the coef bench also over the 40 mismatch samples
+at tt. All are Tcl commands that write their decks around signoff's header
+and netlist. This section holds the coef and settle benches, the sections
+Power and Noise below the power and noise benches, and the page Loop model
+the loop figures that the coef bench prints at the corners. Every input comes
 through 1 kOhm, sump and sumn carry Cq (50 fF), and the phase generator
 drives the phases.
 

@@ -7,11 +7,18 @@ set benchScript [file join $root benches coef.tcl]
 set casesDirectory [file join $here cases coef]
 set runsDirectory [file join $root build tests coef]
 set extracted [file join $root build extracted summer.spice]
+set modelCases [file join $here cases loop_bench]
+set standIn [file join $modelCases model.py]
+set modelSettings {LOOP_MODEL_OUTPUT LOOP_MODEL_COMPLAINT LOOP_MODEL_STATUS LOOP_MODEL_SIGNAL}
 
 source $benchScript
 
 proc cases {name} {
     file join $::casesDirectory $name
+}
+
+proc modelCase {name} {
+    file join $::modelCases $name
 }
 
 # an empty run folder
@@ -21,11 +28,11 @@ proc runFolder {name} {
     return $folder
 }
 
-# run the bench as a child with the signoff variables and the fake simulator's
-# variables cleared, then those of environment set
+# run the bench as a child with the signoff variables and those of the fake
+# simulator and the stand-in model cleared, then those of environment set
 proc bench {environment args} {
-    set names [list SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST FAKE_NGSPICE_LOGS FAKE_NGSPICE_STATUS \
-        {*}[dict keys $environment]]
+    set names [list SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_SEED FAKE_NGSPICE_LOGS FAKE_NGSPICE_STATUS \
+        {*}$::modelSettings {*}[dict keys $environment]]
     set saved [dict create]
     foreach name $names {
         if {[info exists ::env($name)]} {
@@ -87,9 +94,19 @@ exit [expr {[info exists env(FAKE_NGSPICE_STATUS)] ? $env(FAKE_NGSPICE_STATUS) :
     return $folder
 }
 
+# the fake simulator ahead of the rest of PATH, which must still hold python3
 proc fakeRun {folder log args} {
     dict merge [signoffRun [cases summer.spice] $folder] \
-        [dict create PATH [fakeSimulator] FAKE_NGSPICE_LOGS [list coef $log]] $args
+        [dict create PATH [fakeSimulator]:$::env(PATH) FAKE_NGSPICE_LOGS [list coef $log]] $args
+}
+
+proc lines {path} {
+    split [string trimright [::onepoint::readFile $path] \n] \n
+}
+
+# hand estimate of the loss: the in-band NTF scales as 0.25/a_l2 and the STF stays at one
+proc handLoss {a_l2} {
+    expr {20.0 * log10(0.25 / $a_l2)}
 }
 
 # figures printed as name = value
@@ -311,7 +328,7 @@ test coef-4.3 {a simulator that exits non-zero fails although its log is complet
 
 test coef-4.4 {the complete log of the fake simulator passes, so the three above fail on their logs alone} -body {
     set folder [runFolder complete]
-    set run [bench [fakeRun $folder [cases run.txt]]]
+    set run [bench [fakeRun $folder [cases run.txt] SIGNOFF_SEED 4]]
     list [dict get $run status] [rounded [dict remove [figures [dict get $run output]] l2_window_gain]] \
         [dict get $run closing] [string trim [::onepoint::readFile [file join $folder coef report.txt]]]
 } -result [list 0 {a_in 1 a_l1 0.252 a_l2 0.248 vos_in_mv 1.2 vos_abs_mv 1.2} {coef: PASS} \
@@ -354,26 +371,94 @@ test coef-4.10 {an unknown corner fails} -body {
 
 # case summers
 test coef-5.1 {a summer of ideal sources on the generator's phases reads back its coefficients and offset} -body {
-    set run [bench [signoffRun [cases summer.spice] [runFolder ideal]]]
-    list [dict get $run status] [rounded [figures [dict get $run output]] 4] [dict get $run closing]
+    set environment [dict merge [signoffRun [cases summer.spice] [runFolder ideal]] \
+        [list LOOP_MODEL_OUTPUT [modelCase model_complete.txt]]]
+    set run [bench $environment -model $::standIn]
+    set values [dict filter [figures [dict get $run output]] key a_* vos_* l2_*]
+    list [dict get $run status] [rounded $values 4] [dict get $run closing]
 } -result {0 {a_in 1 a_l1 0.25 a_l2 0.25 vos_in_mv 0.5 vos_abs_mv 0.5 l2_window_gain 0.25} {coef: PASS}}
 
 test coef-5.2 {gate nodes where ph2_on rises 0.5 ns before ph1d_on falls fail on that pair alone} -body {
-    set run [bench [signoffRun [cases gates.spice] [runFolder gates]]]
+    set run [bench [signoffRun [cases gates.spice] [runFolder gates]] -model $::standIn]
     list [dict get $run status] [dict get $run closing]
 } -result {1 {coef: FAIL gate overlap ph1d_on_ph2_on 3.5 ns}}
 
 test coef-5.3 {ph1d falling at 190 ns leaves the window step too close to the late read} -body {
-    set run [bench [signoffRun [cases window.spice] [runFolder window]]]
+    set run [bench [signoffRun [cases window.spice] [runFolder window]] -model $::standIn]
     list [dict get $run status] [dict get $run closing]
 } -result {1 {coef: FAIL window step 1.10 ns from the after read, under 4.0 ns}}
+
+# loop model at the corners
+test coef-7.1 {at a corner the bench prints the coefficients, the model's figures and a pass, and keeps the model's files} -body {
+    set folder [runFolder corner]
+    set run [bench [fakeRun $folder [cases run.txt] SIGNOFF_SEED "" LOOP_MODEL_OUTPUT [modelCase model_negative.txt]] \
+        -model $::standIn]
+    list [dict get $run status] [dict get $run output] [lines [file join $folder coef loop coefficients.txt]] \
+        [expr {[string trim [::onepoint::readFile [file join $folder coef report.txt]]] eq [dict get $run output]}]
+} -result [list 0 "a_in = 1\na_l1 = 0.252\na_l2 = 0.248\nvos_in_mv = 1.2\nvos_abs_mv = 1.2\nl2_window_gain = 0.58\nsqnr_ideal_db = 112.8702\nsqnr_db = 113.1724\nsqnr_loss_db = -0.3022\ncoef: PASS" \
+    {{a_in = 1} {a_l1 = 0.252} {a_l2 = 0.248}} 1]
+
+test coef-7.2 {a mismatch sample runs no model and prints no figure of it} -body {
+    set folder [runFolder sample]
+    set run [bench [fakeRun $folder [cases run.txt] SIGNOFF_SEED 7 LOOP_MODEL_OUTPUT [modelCase model_negative.txt]] \
+        -model $::standIn]
+    list [dict get $run status] [dict exists [figures [dict get $run output]] sqnr_loss_db] \
+        [file exists [file join $folder coef loop]] [dict get $run closing]
+} -result {0 0 0 {coef: PASS}}
+
+test coef-7.3 {a failed model run fails the bench and leaves no report} -body {
+    set folder [runFolder model_failed]
+    set run [bench [fakeRun $folder [cases run.txt] LOOP_MODEL_OUTPUT [modelCase model_complete.txt] \
+        LOOP_MODEL_COMPLAINT {Traceback: ZeroDivisionError} LOOP_MODEL_STATUS 1] -model $::standIn]
+    list [dict get $run status] [dict get $run output] [file exists [file join $folder coef report.txt]]
+} -result {2 {coef: FAIL cannot run: the model exited with status 1: Traceback: ZeroDivisionError} 0}
+
+test coef-7.4 {a garbled model output fails the bench} -body {
+    set run [bench [fakeRun [runFolder model_garbled] [cases run.txt] LOOP_MODEL_OUTPUT [modelCase model_garbled.txt]] \
+        -model $::standIn]
+    list [dict get $run status] [dict get $run output]
+} -result {2 {coef: FAIL cannot run: the model printed "sqnr_db = 112.66.80" on line 2, not name = number}}
+
+test coef-7.5 {a model output without sqnr_loss_db fails the bench} -body {
+    set run [bench [fakeRun [runFolder model_no_loss] [cases run.txt] LOOP_MODEL_OUTPUT [modelCase model_no_loss.txt]] \
+        -model $::standIn]
+    list [dict get $run status] [dict get $run output]
+} -result {2 {coef: FAIL cannot run: the model printed no sqnr_loss_db}}
+
+test coef-7.6 {a gate overlap fails the bench before the model runs} -body {
+    set folder [runFolder overlap]
+    set run [bench [fakeRun $folder [cases overlap.txt] LOOP_MODEL_OUTPUT [modelCase model_complete.txt]] \
+        -model $::standIn]
+    list [dict get $run status] [dict exists [figures [dict get $run output]] sqnr_loss_db] \
+        [file exists [file join $folder coef loop]] [dict get $run closing]
+} -result {1 0 0 {coef: FAIL gate overlap ph1d_on_ph2_on 3.5 ns}}
+
+test coef-7.7 {a failed run leaves no model file or report of an earlier run in its folder} -body {
+    set folder [runFolder again]
+    set first [bench [fakeRun $folder [cases run.txt] LOOP_MODEL_OUTPUT [modelCase model_complete.txt]] -model $::standIn]
+    set second [bench [fakeRun $folder [cases run.txt] FAKE_NGSPICE_STATUS 139] -model $::standIn]
+    list [dict get $first status] [dict get $second status] [file exists [file join $folder coef loop]] \
+        [file exists [file join $folder coef report.txt]]
+} -result {0 2 0 0}
+
+test coef-7.8 {no python3 on PATH fails the bench at a corner} -body {
+    set environment [fakeRun [runFolder no_python] [cases run.txt]]
+    dict set environment PATH [fakeSimulator]
+    set run [bench $environment -model $::standIn]
+    list [dict get $run status] [dict get $run output]
+} -result {2 {coef: FAIL cannot run: python3 is not on PATH}}
+
+test coef-7.9 {a missing model script fails the bench at a corner} -body {
+    set run [bench [fakeRun [runFolder no_model] [cases run.txt]] -model [modelCase absent.py]]
+    list [dict get $run status] [dict get $run output]
+} -match glob -result {2 {coef: FAIL cannot run: no loop model */absent.py}}
 
 # extracted summer
 test coef-6.1 {the extracted summer at tt gives every figure and each coefficient within 0.5 % of 1, 0.25 and 0.25} -body {
     set folder [runFolder extracted]
     set run [bench {} -netlist $::extracted -corner tt -dir $folder]
     set values [figures [dict get $run output]]
-    set numbers [lmap name {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain} {
+    set numbers [lmap name {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain sqnr_ideal_db sqnr_db sqnr_loss_db} {
         expr {[dict exists $values $name] && [::onepoint::isNumber [dict get $values $name]] ? $name : "no $name"}
     }]
     set coefficients [lmap {name ideal} {a_in 1.0 a_l1 0.25 a_l2 0.25} {
@@ -384,6 +469,16 @@ test coef-6.1 {the extracted summer at tt gives every figure and each coefficien
     set report [string trim [::onepoint::readFile [file join $folder report.txt]]]
     list [dict get $run status] [dict get $run closing] $numbers $coefficients $magnitude \
         [expr {$report eq [dict get $run output]}]
-} -result {0 {coef: PASS} {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain} {{a_in within} {a_l1 within} {a_l2 within}} 1 1}
+} -result {0 {coef: PASS} {a_in a_l1 a_l2 vos_in_mv vos_abs_mv l2_window_gain sqnr_ideal_db sqnr_db sqnr_loss_db} {{a_in within} {a_l1 within} {a_l2 within}} 1 1}
+
+test coef-6.2 {the same run gives the model the printed coefficients and a loss within 0.1 dB of the hand estimate} -body {
+    set folder [file join $::runsDirectory extracted]
+    set output [split [::onepoint::readFile [file join $folder report.txt]] \n]
+    set values [figures [join $output \n]]
+    set loss [dict get $values sqnr_loss_db]
+    set hand [handLoss [dict get $values a_l2]]
+    list [expr {[lines [file join $folder loop coefficients.txt]] eq [lrange $output 0 2]}] \
+        [expr {abs($loss - $hand) <= 0.1 ? "within" : "$loss dB against $hand dB"}]
+} -result {1 within}
 
 cleanupTests

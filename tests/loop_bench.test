@@ -6,7 +6,6 @@ set root [file dirname $here]
 set benchScript [file join $root benches loop.tcl]
 set casesDirectory [file join $here cases loop_bench]
 set runsDirectory [file join $root build tests loop_bench]
-set extracted [file join $root build extracted summer.spice]
 set standIn [file join $casesDirectory model.py]
 set modelSettings {LOOP_MODEL_OUTPUT LOOP_MODEL_COMPLAINT LOOP_MODEL_STATUS LOOP_MODEL_SIGNAL}
 
@@ -49,60 +48,6 @@ proc withEnvironment {names environment script} {
     }
 }
 
-# run the bench as a child with the signoff, fake simulator and stand-in model
-# variables cleared, then those of environment set
-proc bench {environment args} {
-    set names [list SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST FAKE_NGSPICE_LOGS FAKE_NGSPICE_STATUS {*}$::modelSettings]
-    withEnvironment $names $environment {
-        set command [list [info nameofexecutable] $::benchScript {*}$args << "" 2>@1]
-        set channel [open |$command r]
-        set output [string trimright [read $channel]]
-        set status 0
-        if {[catch {close $channel} message details]} {
-            set code [dict get $details -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                set status [lindex $code 2]
-            } else {
-                set status $message
-            }
-        }
-    }
-    return [dict create status $status closing [lindex [split $output \n] end] output $output]
-}
-
-# the environment of a signoff run of the bench on the case summer
-proc signoffRun {folder} {
-    dict create SIGNOFF_DIR $folder SIGNOFF_HEADER [cases header.spice] SIGNOFF_NETLIST [cases summer.spice]
-}
-
-# a stand-in for ngspice that prints the log named for its run folder in
-# FAKE_NGSPICE_LOGS and exits with FAKE_NGSPICE_STATUS
-proc fakeSimulator {} {
-    set folder [file join $::runsDirectory bin]
-    file mkdir $folder
-    set path [file join $folder ngspice]
-    set script {#!TCLSH
-set name [file tail [pwd]]
-if {![dict exists $env(FAKE_NGSPICE_LOGS) $name]} {
-    puts "no log for the run folder $name"
-    exit 3
-}
-set channel [open [dict get $env(FAKE_NGSPICE_LOGS) $name]]
-puts -nonewline [read $channel]
-close $channel
-exit [expr {[info exists env(FAKE_NGSPICE_STATUS)] ? $env(FAKE_NGSPICE_STATUS) : 0}]
-}
-    ::onepoint::writeFile $path [string map [list TCLSH [info nameofexecutable]] $script]
-    file attributes $path -permissions 0755
-    return $folder
-}
-
-# the fake simulator ahead of the rest of PATH, which must still hold python3
-proc fakeRun {folder log args} {
-    dict merge [signoffRun $folder] \
-        [dict create PATH [fakeSimulator]:$::env(PATH) FAKE_NGSPICE_LOGS [list coef [cases $log]]] $args
-}
-
 # the stand-in model in a run folder of its own, with its settings
 proc standInRun {name settings {values ""}} {
     if {$values eq ""} {
@@ -120,15 +65,6 @@ proc modelRun {name values} {
     withEnvironment $::modelSettings {} {
         ::loop::runModel [runFolder $name] $values
     }
-}
-
-# figures printed as name = value
-proc figures {output} {
-    set values [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set values $name $value
-    }
-    return $values
 }
 
 proc lines {path} {
@@ -267,62 +203,6 @@ test loop_bench-3.7 {no python3 on PATH fails} -body {
     set message
 } -result {python3 is not on PATH}
 
-# bench runs with the fake simulator
-test loop_bench-4.1 {a complete run prints the coefficients, the model's figures and a pass, and writes its files} -body {
-    set folder [runFolder complete]
-    set run [bench [fakeRun $folder coef_run.txt LOOP_MODEL_OUTPUT [cases model_negative.txt]] -model $::standIn]
-    list [dict get $run status] [dict get $run output] [lines [file join $folder loop coefficients.txt]] \
-        [expr {[string trim [::onepoint::readFile [file join $folder loop report.txt]]] eq [dict get $run output]}]
-} -result [list 0 "a_in = 1\na_l1 = 0.25\na_l2 = 0.252\nsqnr_ideal_db = 112.8702\nsqnr_db = 113.1724\nsqnr_loss_db = -0.3022\nloop: PASS" \
-    {{a_in = 1} {a_l1 = 0.25} {a_l2 = 0.252}} 1]
-
-test loop_bench-4.2 {a failed model run fails the bench and prints no figure of the model} -body {
-    set folder [runFolder model_failed]
-    set run [bench [fakeRun $folder coef_run.txt LOOP_MODEL_OUTPUT [cases model_complete.txt] \
-        LOOP_MODEL_COMPLAINT {Traceback: ZeroDivisionError} LOOP_MODEL_STATUS 1] -model $::standIn]
-    list [dict get $run status] [dict get $run output] [file exists [file join $folder loop report.txt]]
-} -result {2 {loop: FAIL cannot run: the model exited with status 1: Traceback: ZeroDivisionError} 0}
-
-test loop_bench-4.3 {a garbled model output fails the bench} -body {
-    set run [bench [fakeRun [runFolder model_garbled] coef_run.txt LOOP_MODEL_OUTPUT [cases model_garbled.txt]] -model $::standIn]
-    list [dict get $run status] [dict get $run output]
-} -result {2 {loop: FAIL cannot run: the model printed "sqnr_db = 112.66.80" on line 2, not name = number}}
-
-test loop_bench-4.4 {a failed coef run fails the bench before the model runs} -body {
-    set folder [runFolder coef_failed]
-    set run [bench [fakeRun $folder coef_run.txt LOOP_MODEL_OUTPUT [cases model_complete.txt] FAKE_NGSPICE_STATUS 139] \
-        -model $::standIn]
-    list [dict get $run status] [dict get $run closing] [glob -nocomplain -tails -directory [file join $folder loop] *.txt]
-} -match glob -result {2 {loop: FAIL cannot run: ngspice failed in */coef_failed/loop/coef: *} {}}
-
-test loop_bench-4.5 {a gate overlap in the coef run fails the bench before the model runs} -body {
-    set folder [runFolder coef_overlap]
-    set run [bench [fakeRun $folder coef_overlap.txt LOOP_MODEL_OUTPUT [cases model_complete.txt]] -model $::standIn]
-    list [dict get $run status] [dict get $run output] [glob -nocomplain -tails -directory [file join $folder loop] *.txt]
-} -result {1 {loop: FAIL coef run: gate overlap ph1d_on_ph2_on 3.5 ns} {}}
-
-test loop_bench-4.6 {a failed run leaves no coefficient file or report of an earlier run in its folder} -body {
-    set folder [runFolder again]
-    set first [bench [fakeRun $folder coef_run.txt LOOP_MODEL_OUTPUT [cases model_complete.txt]] -model $::standIn]
-    set second [bench [fakeRun $folder coef_overlap.txt LOOP_MODEL_OUTPUT [cases model_complete.txt]] -model $::standIn]
-    list [dict get $first status] [dict get $second status] \
-        [glob -nocomplain -tails -directory [file join $folder loop] coefficients.txt report.txt model.txt]
-} -result {0 1 {}}
-
-test loop_bench-4.7 {no python3 on PATH fails the bench} -body {
-    set environment [fakeRun [runFolder bench_no_python] coef_run.txt]
-    dict set environment PATH [fakeSimulator]
-    set run [bench $environment -model $::standIn]
-    list [dict get $run status] [dict get $run output]
-} -result {2 {loop: FAIL cannot run: python3 is not on PATH}}
-
-test loop_bench-4.8 {under signoff a header that names no file fails} -body {
-    set environment [fakeRun [runFolder no_header] coef_run.txt]
-    dict set environment SIGNOFF_HEADER [cases absent.spice]
-    set run [bench $environment -model $::standIn]
-    list [dict get $run status] [dict get $run output]
-} -result {2 {loop: FAIL cannot run: SIGNOFF_HEADER names no file}}
-
 # the worktree's model
 test loop_bench-5.1 {ideal coefficients lose nothing} -body {
     set measured [modelRun ideal {a_in 1.0 a_l1 0.25 a_l2 0.25}]
@@ -347,21 +227,5 @@ test loop_bench-5.4 {a_in and a_l1 3 % low each move the SQNR by less than 0.1 d
         expr {abs($loss) < 0.1 ? "$name under" : "$name $loss dB"}
     }
 } -result {{a_in under} {a_l1 under}}
-
-# extracted summer
-test loop_bench-6.1 {the extracted summer at tt gives every figure, the coef run's coefficients in its file and a loss near the hand estimate} -body {
-    set folder [runFolder extracted]
-    set run [bench {} -netlist $::extracted -corner tt -dir $folder]
-    set values [figures [dict get $run output]]
-    set numbers [lmap name {a_in a_l1 a_l2 sqnr_ideal_db sqnr_db sqnr_loss_db} {
-        expr {[dict exists $values $name] && [::onepoint::isNumber [dict get $values $name]] ? $name : "no $name"}
-    }]
-    set file [lines [file join $folder coefficients.txt]]
-    set printed [lrange [split [dict get $run output] \n] 0 2]
-    set loss [dict get $values sqnr_loss_db]
-    set hand [handLoss [dict get $values a_l2]]
-    list [dict get $run status] [dict get $run closing] $numbers [expr {$file eq $printed}] \
-        [expr {abs($loss - $hand) <= 0.1 ? "within" : "$loss dB against $hand dB"}]
-} -result {0 {loop: PASS} {a_in a_l1 a_l2 sqnr_ideal_db sqnr_db sqnr_loss_db} 1 within}
 
 cleanupTests

@@ -30,19 +30,19 @@ for battery-powered sensors.
 | `make cpar` | measures the island capacitance Cpar of the extracted summer |
 | `make solver-check` | times the input path of the extracted first look with the default solver at a 0.1 ns step and with KLU at a 1 ns step, and compares their a_in (about 4 minutes, outside make test) |
 | `make check-layout` | checks with KLayout's Python module that every dummy ring is complete and every guard ring closed, tied and contacted, each side with as many licon and mcon cuts as its length holds |
-| `make coef-tt` | runs the coef bench on the extracted summer at tt, the figures that the symbol's testbench and the Verilog-A model are compared with |
+| `make coef-tt` | runs the coef bench on the extracted summer at tt, with its loop figures, the figures that the symbol's testbench and the Verilog-A model are compared with |
 | `make symbol` | netlists views/summer_tb.sch, which uses the symbol views/summer.sym, with xschem in batch mode, simulates it on the extracted summer at tt and holds its a_in within 0.1 % of `make coef-tt` |
 | `make lef` | writes the LEF abstract of the built summer with Magic into build/lef/, which signoff compares with views/summer.lef |
 | `make verilog-a` | compiles views/summer.va with OpenVAF and runs the coef bench on it, each coefficient within 0.2 % of `make coef-tt` |
 | `make loop` | runs the loop model's unit tests, among them its NTF against the hand values and the SQNR change for a 3 % coefficient error |
-| `make loop-tt` | runs the loop bench alone on the extracted summer at tt |
 | `make datasheet` | writes the datasheet from the last sign-off in build/signoff/summer/spec/ into build/datasheet/, with the KLayout picture of the layout and the gnuplot plot of the coefficients |
 | `make datasheet-doc` | rewrites doc/datasheet.md and its pictures from the sign-off run kept in tests/fixtures/signoff_a1fd67d/ |
 
 The sign-off is the `signoff` command installed on the machine (`signoff help`
-describes it). It runs the project's coef, settle, power, noise and loop benches
-(benches/coef.tcl, benches/settle.tcl, benches/power.tcl, benches/noise.tcl, benches/loop.tcl) on the extracted
-summer at every corner of the specification, and plants the faults listed in
+describes it). It runs the project's coef, settle, power and noise benches
+(benches/coef.tcl, benches/settle.tcl, benches/power.tcl, benches/noise.tcl) on the extracted
+summer at every corner of the specification, the coef bench feeding its coefficients to the loop
+model through benches/loop.tcl at the corners, and plants the faults listed in
 signoff/summer.toml in copies of the project. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints.
