@@ -140,10 +140,9 @@ sqnr_loss_db is signed. Where a_l2 of the extracted summer is above 0.25
 better than the ideal one and the figure is negative, so the bench lists it
 in as_printed.
 
-Until the coef bench took the model over, a separate loop bench ran the coef
-deck again at each point. On the extracted summer of commit ab9503c it gave
--0.061 dB to 0.122 dB over the 20 points, worst at ff, 3.0 V, -40 C, against
-the 1 dB stretch row. sqnr_loss_linear_db gave -0.069 dB to 0.091 dB, the
-highest at the ff points where a_l2 reads 0.2474 to 0.2477. The model adds
-about 7 s on one core to a corner of the coef bench. ``make coef-tt`` runs
-the bench with the model at tt.
+In the CI run of commit 434550a, held to two cores, sqnr_loss_db read
+-0.0606 dB to 0.1224 dB over the 20 points, worst at ff, 3.0 V, -40 C,
+against the 1 dB stretch row. sqnr_loss_linear_db read -0.0694 dB to
+0.0910 dB, the highest at the ff points where a_l2 reads 0.2474 to 0.2477.
+The model took 6 s to 7 s of each corner's run, by the times of its files in
+the run folders. ``make coef-tt`` runs the bench with the model at tt.

@@ -583,8 +583,15 @@ times below come from the run folders of that CI run.
 The CI run of commit c470b3d, held to two cores in the same way, took
 50.9 minutes: 26.0 minutes of spec, 13.6 minutes of faults and about
 11 minutes before the sign-off. Its spec ran 3.6 minutes longer than that of
-commit cb3338f (22.4 minutes, before the loop bench), which is the loop
-bench's 20 points, each a coef run and the loop model.
+commit cb3338f (22.4 minutes, before the loop model), which is a
+separate loop bench's 20 points, each a coef run and the loop model.
+
+The CI run of commit 434550a, held to two cores in the same way, took
+48.5 minutes: 20.9 minutes of spec and 18.0 minutes of faults. There the
+coef bench runs the loop model at its 20 corners and the loop bench is gone,
+which saves the 20 coef runs of the latter. The model also runs in the three
+spec faults of the coef bench, at 6 s to 7 s a point, so the faults took
+4.4 minutes longer than at commit c470b3d.
 
 In the fault phase several fault copies ran at once on the two cores, so the
 times of a run there include waiting for a core and overstate its own work. The slow
