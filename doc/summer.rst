@@ -590,7 +590,7 @@ The CI run of commit 434550a, held to two cores in the same way, took
 48.5 minutes: 20.9 minutes of spec and 18.0 minutes of faults. There the
 coef bench runs the loop model at its 20 corners and the loop bench is gone,
 which saves the 20 coef runs of the latter. The model also runs in the three
-spec faults of the coef bench, at 6 s to 7 s a point, so the faults took
+spec faults of the coef bench, at 6 s to 7 s a point, and the faults took
 4.4 minutes longer than at commit c470b3d.
 
 In the fault phase several fault copies ran at once on the two cores, so the
